@@ -1,0 +1,34 @@
+# ============================================================================
+# Makefile    Build, tests and sign-off of the log-domain biquad
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/biquad.toml
+
+include mk/counter.mk
+
+.PHONY: all typical test pytest signoff clean
+
+all: counter
+
+# ----------------------------------------------------------------------------
+# Main job at the typical corner: the three-tone function bench
+# ----------------------------------------------------------------------------
+typical: counter
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# ----------------------------------------------------------------------------
+# Everything CI runs
+# ----------------------------------------------------------------------------
+test: counter pytest signoff
+
+pytest: counter
+	$(PYTHON) -m pytest -q
+
+signoff: counter
+	cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* stability bench: local loops at x of both integrators, damping path phase
+
+.param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
+.include fixture.inc
+.include ../cells/biquad.sp
+.include /tmp/comp_stub_hold.sp
+
+* AC current into x of integrator 1 (the input pin) or of integrator 2
+isig     0 iin dc 0 ac 1
+ix2      0 xdut.x2 dc 0 ac 0
+vtestsrc ntest 0 0
+vcompsrc ncomp 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach setting 162n 1.62u
+  alterparam ibset = $setting
+  reset
+  alter isig ac = 1
+  alter ix2 ac = 0
+  ac dec 50 1k 1g
+  wrdata stab1_$setting v(xdut.b1) v(xdut.c1) i(vldbp)
+  destroy all
+  alter isig ac = 0
+  alter ix2 ac = 1
+  ac dec 50 1k 1g
+  wrdata stab2_$setting v(xdut.b2)
+  destroy all
+end
+.endc

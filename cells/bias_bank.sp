@@ -1,0 +1,110 @@
+* ----------------------------------------------------------------------------
+* bias_bank.sp   Trimmed IB distribution, cascode biases and vcr
+* ----------------------------------------------------------------------------
+* Every current of the filter is a copy of the trimmed reference, so the
+* trim moves f0 and leaves Q alone. MOS junction areas follow the kit's
+* single-finger geometry (0.34 um source and drain extensions).
+
+* ---- trim branch with its switch --------------------------------------------
+.subckt trim_branch out g sw vdd vss units=1
+* unit 0.5u/4u at about 0.8 nA: weak inversion, and a small gate line for
+* the PTAT current to charge at power-up
+xp  d g vdd vdd sg13_hv_pmos w=0.5u l=4u m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch on the low side, so the branch needs no inverted bit
+xs  out sw d vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends trim_branch
+
+* ---- bias bank ------------------------------------------------------------
+* ibias     PTAT current sunk by the chip from the reference diode
+* sb1..sc2  IB sinks of the integrator base and capacitor lines
+* sx2       2 IB removal at x of integrator 2
+* stest     2 IB/20 sink of the test branch, 3u against 2u units of IB/15
+* scmp      IB sink feeding the comparator bias
+* px1l      IB source at x1 balancing the lowpass copy
+* px1d      k IB source at x1 balancing the damping copy
+* plp, pbp  IB and k IB sources balancing the pin copies
+* pcmp      IB source balancing the comparator feed
+* vcn       cascode gate, npn collectors near 2 Vbe
+* vcnl      cascode gate, pin copies near 1 Vbe
+* vcp       PMOS cascode gate
+.subckt bias_bank ibias trim4 trim3 trim2 trim1 trim0
++ sb1 sc1 sb2 sc2 sx2 stest scmp px1l px1d plp pbp pcmp
++ vcn vcnl vcp vcr vdd vss
+
+* reference diode at the pin, 200 units for a 0.5-unit trim step
+xpref ibias ibias vdd vdd sg13_hv_pmos w=0.5u l=4u m=200 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trim factor (152 + 3 code)/200 = 0.76 + 0.015 code
+xtfix ntr ibias vdd   vdd vss trim_branch units=152
+xtb0  ntr ibias trim0 vdd vss trim_branch units=3
+xtb1  ntr ibias trim1 vdd vss trim_branch units=6
+xtb2  ntr ibias trim2 vdd vss trim_branch units=12
+xtb3  ntr ibias trim3 vdd vss trim_branch units=24
+xtb4  ntr ibias trim4 vdd vss trim_branch units=48
+
+* trimmed NMOS reference, 15 units of IB/15
+xnref ntr ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwtr  ntr vss 20f
+
+* integrator sinks: capacitor lines 4 IB/3, base lines twice that for the
+* half-area Q3; 20 and 40 units of 2u/8u for 1 % ratio sigma. The units are
+* kept small because the gate line charges from IB alone at power-up.
+xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* removal and auxiliary sinks
+xsx2  sx2   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstst stest ntr vss vss sg13_hv_nmos w=3u l=8u m=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xscmp scmp  ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS source line, five units of IB/5
+xnvbp vbp ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpvbp vbp vbp vdd vdd sg13_hv_pmos w=1.5u l=6u m=5 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+cwbp  vbp vss 20f
+
+* cascode gate vcp, a long diode leaves about 0.35 V on every source
+xnvcp vcp ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpvcp vcp vcp vdd vdd sg13_hv_pmos w=1u l=30u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cascoded sources in units of IB/5: damping balance 101/64 of 2 IB,
+* bandpass pin balance 90/64 of 2 IB
+xpx1l px1l vbp vcp vdd psource units=10
+xpx1d px1d vbp vcp vdd psource units=16
+xplp  plp  vbp vcp vdd psource units=10
+xpbp  pbp  vbp vcp vdd psource units=14
+xpcmp pcmp vbp vcp vdd psource units=10
+
+* ground-referred cascode gates and collector rail
+xpvgr vcn vbp vcp vdd psource units=2
+xnvgr vcn vcn nq1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqg1  nq1 nq1 nq2 vss npn13G2 Nx=1 selft=0
+xqg2  nq2 nq2 vss vss npn13G2 Nx=1 selft=0
+xqg3  nq1 nq1 nq2 vss npn13G2 Nx=1 selft=0
+xqg4  nq2 nq2 vss vss npn13G2 Nx=1 selft=0
+xpvgl vcnl vbp vcp vdd psource units=2
+xnvgl vcnl vcnl nq3 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqg5  nq3 nq3 vss vss npn13G2 Nx=1 selft=0
+xqg6  nq3 nq3 vss vss npn13G2 Nx=1 selft=0
+* cascode gate decoupling against the mode switches
+xdcn vcn  vss cap_cmim w=15u l=15u
+xdcl vcnl vss cap_cmim w=15u l=15u
+
+* stack wiring
+cwq1  nq1 vss 10f
+cwq2  nq2 vss 10f
+cwq3  nq3 vss 10f
+cwcn  vcn vss 20f
+cwcl  vcnl vss 20f
+
+* vcr follower sized for about 6 IB of collector current
+xnvcr vdd vcn vcr vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+cwcr  vcr vss 50f
+.ends bias_bank
+
+* ---- cascoded PMOS source ---------------------------------------------------
+.subckt psource out g gc vdd units=1
+xp out1 g  vdd vdd sg13_hv_pmos w=1.5u l=6u m={units} as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc out  gc out1 vdd sg13_hv_pmos w=2u l=1u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends psource

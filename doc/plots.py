@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# plots.py   Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+# Writes doc/plots/*.png from the tt runs left in build/signoff/biquad by
+# `signoff run signoff/biquad.toml`. The PNG files are generated; rerun this
+# script after a sign-off run to renew them.
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ennead.measure import read_wrdata
+
+RUNS = ROOT / "build/signoff/biquad/spec"
+OUT = ROOT / "doc/plots"
+
+
+def response():
+    table = read_wrdata(RUNS / "ac/tt/ac.txt")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, label in (("i(vldlp)", "lowpass"), ("i(vldbp)", "bandpass"), ("i(vldhp)", "highpass")):
+        axis.semilogx(table.scale, 20 * np.log10(np.abs(table.complex(name))), label=label)
+    axis.set_ylim(-40, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("Pin currents over iin, 100 kHz setting, tt, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "response_tt.png")
+
+
+def tuning():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        settings, centers = [], []
+        for path in sorted((RUNS / f"tuning/{corner}").glob("tuning_*")):
+            text = path.name.removeprefix("tuning_")
+            value = float(text.replace("n", "e-9").replace("u", "e-6"))
+            table = read_wrdata(path)
+            magnitude = np.abs(table.complex("i(vldbp)"))
+            settings.append(value)
+            centers.append(table.scale[np.argmax(magnitude)])
+        order = np.argsort(settings)
+        axis.loglog(np.array(settings)[order] * 1e9, np.array(centers)[order] / 1e3, "o-", label=corner)
+    line = np.array([1.62, 1620])
+    axis.loglog(line, line * 100 / 162, "k:", label="IB-proportional")
+    axis.set_xlabel("IB at 27 C (nA)")
+    axis.set_ylabel("bandpass centre (kHz)")
+    axis.set_title("Tuning, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning.png")
+
+
+def test_mode():
+    table = read_wrdata(RUNS / "testmode/tt/testmode.txt")
+    time = table.scale * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    top.plot(time, table["i(vldbp)"] * 1e9, linewidth=0.8)
+    top.set_ylabel("ibp (nA)")
+    top.set_title("Test mode at tt, schematic: kick at 21 us")
+    bottom.plot(time, table["v(comp_out)"], linewidth=0.8)
+    bottom.set_ylabel("comp_out (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "testmode_tt.png")
+
+
+OUT.mkdir(parents=True, exist_ok=True)
+response()
+tuning()
+test_mode()

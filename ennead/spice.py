@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# spice.py   ngspice runs for benches of several simulations
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# lines of an ngspice log that void its results
+FAILURE = re.compile(
+    r"^\s*(Error\b|error:|Fatal)|simulation\(s\) aborted|Timestep too small|"
+    r"interrupted due to error|Unable to open|Message: .*(failed to|cannot open|mismatched)|"
+    r"can not be reused|Too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(Exception):
+    """An ngspice run failed or printed an error."""
+
+
+def signoff_files():
+    """Header and netlist that the sign-off tool gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def run_folder():
+    """Where a bench writes: the sign-off run folder, else the current one."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def run_deck(name, body, folder=None, minutes=30):
+    """Run one deck of header, netlist and body in folder, and return its log."""
+    header, netlist = signoff_files()
+    folder = Path(folder or run_folder())
+    text = _link_cosim(body, folder).replace("$ROOT", str(ROOT))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{text}\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    found = FAILURE.search(output)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck}: {reason}; see {log}")
+    return output
+
+
+def _link_cosim(body, folder):
+    """Link each d_cosim image into the run folder under a lower-case name.
+
+    ngspice folds the sim_args path to lower case, so a project path with
+    capitals would not load.
+    """
+    def link(match):
+        place = folder / f"cosim{link.count}.vvp"
+        link.count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(ROOT / match.group(2))
+        return f'{match.group(1)}"./{place.name}"'
+
+    link.count = 0
+    return re.sub(r'(sim_args\s*=\s*\[\s*)"\$ROOT/([^"]+)"', link, body)
+
+
+def project_text(*names):
+    """Project files written out in a deck, so that $ROOT in them is replaced."""
+    return "\n".join((ROOT / name).read_text() for name in names)
+
+
+def include_files(*names):
+    """.include lines for project files, by path from the project root."""
+    return "\n".join(f".include {ROOT / name}" for name in names)

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# testmode.py   Test-mode oscillation and AC centre of the whole biquad
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ennead.measure import (MeasureError, bandpass_center, decode_word_timed,
+                            peak_per_interval, read_wrdata, rising_edges)
+from ennead.spice import include_files, project_text, run_deck, run_folder
+
+# ---- tester sequence, in seconds ---------------------------------------------
+START = 15e-6
+TEST_RISE = 20e-6
+KICK = 21e-6
+KICK_WIDTH = 1e-6
+STOP = 140e-6
+
+CLOCK = 10e6
+NOMINAL_PERIOD = 10e-6
+# a start counts only if the envelope grew by this factor over seven periods
+LEAST_GROWTH = 1.5
+NOT_STARTED = 1000.0
+
+
+@dataclass
+class Oscillation:
+    periods: list
+    peaks: list
+    growth: float
+    start_periods: float
+    count: int
+
+
+def settings(ibset=162e-9, code=16, vload=1.2):
+    """The .param line of the fixture for one bias setting and trim code."""
+    bits = " ".join(f"bit{n}={(code >> n) & 1}" for n in range(5))
+    return f".param ibset={ibset:g} {bits} vload={vload}"
+
+
+def _circuit(params, extra):
+    return "\n".join([params, extra, project_text("benches/fixture.inc"),
+                      include_files("cells/biquad.sp")])
+
+
+def ac_center(params, name="ac", extra=""):
+    """Bandpass centre in normal mode, in Hz."""
+    body = "\n".join([
+        _circuit(params, extra),
+        "isig     0 iin dc 0 ac 1",
+        "vtestsrc ntest 0 0",
+        "vcompsrc ncomp 0 0",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "op", "ac dec 200 10k 1meg", f"wrdata {name}.txt i(vldbp)", ".endc"])
+    run_deck(name, body)
+    table = read_wrdata(run_folder() / f"{name}.txt")
+    return bandpass_center(table.scale, table.complex("i(vldbp)"))
+
+
+def oscillate(params, vddd, name="testmode", extra=""):
+    """Run the tester's sequence and return the oscillation and the count.
+
+    The comparator is on from the start and the counter is started with test
+    still low. Test then rises and the loop is kicked within one period, so no
+    disturbance grows before the count can begin.
+
+    Icarus behind d_cosim cannot step back in time, and the filter's transient
+    rejects steps, so the comparator output is recorded and replayed into the
+    counter in a second run. The counter drives nothing in the filter.
+    """
+    body = "\n".join([
+        _circuit(params, extra),
+        "vcompsrc ncomp 0 {vdd}",
+        f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + 100e-9} {{vdd}})",
+        f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
+        f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran 20n {STOP} 0 50n",
+        f"wrdata {name}.txt v(comp_out) i(vldbp)", ".endc"])
+    run_deck(name, body)
+    run = read_wrdata(run_folder() / f"{name}.txt")
+    time = run.scale
+
+    edges = rising_edges(time, run["v(comp_out)"], vddd / 2)
+    edges = edges[edges > KICK]
+    quiet = (time > START) & (time < TEST_RISE)
+    signal = run["i(vldbp)"] - np.mean(run["i(vldbp)"][quiet])
+    peaks = list(peak_per_interval(time, signal, edges[:10])) if len(edges) >= 2 else []
+    growth = (peaks[7] / peaks[0]) ** (1 / 7) if len(peaks) >= 8 else 0.0
+    started = len(edges) >= 9 and growth ** 7 >= LEAST_GROWTH
+    start = (edges[0] - KICK) / NOMINAL_PERIOD if started else NOT_STARTED
+    count = count_replay(time, run["v(comp_out)"], f"{name}_count")
+    return Oscillation(list(np.diff(edges[:10])), peaks, growth, start, count)
+
+
+def count_replay(time, comparator, name):
+    """The counter's word for a recorded comparator output, or None."""
+    record = run_folder() / f"{name}_osc.txt"
+    np.savetxt(record, np.column_stack([time, comparator]), fmt="%.9e")
+    body = "\n".join([
+        project_text("benches/freq_counter_cosim.inc"),
+        f"aosc %v([osc]) replay",
+        f'.model replay filesource (file="{record.name}" amploffset=[0] amplscale=[1]',
+        "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+        "vrstn rstsrc 0 pwl(0 0 2u 0 2.02u {vddd})",
+        "rrstn rstsrc rst_n 1k",
+        f"vstart stsrc 0 pwl(0 0 {START} 0 {START + 20e-9} {{vddd}})",
+        "rstart stsrc start 1k",
+        "cstart start 0 10f",
+        "xcount rst_n start osc sdo sdo_valid done freq_counter_clocked",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran 10n {time[-1] - 1e-6:.6g}",
+        f"wrdata {name}.txt v(sdo) v(sdo_valid)", ".endc"])
+    run_deck(name, body)
+    table = read_wrdata(run_folder() / f"{name}.txt")
+    try:
+        return decode_word_timed(table.scale, table["v(sdo)"], table["v(sdo_valid)"], 0.6, 1 / CLOCK)
+    except MeasureError:
+        return None
+
+
+def report(oscillation):
+    """Print the periods and envelope of the counted window."""
+    for index, (period, peak) in enumerate(zip(oscillation.periods, oscillation.peaks), start=1):
+        print(f"period_us_{index} = {period * 1e6:.4f}")
+        print(f"peak_na_{index} = {peak * 1e9:.3f}")
+    print(f"growth_per_period = {oscillation.growth:.4f}")
+    print(f"start_periods = {oscillation.start_periods:.3f}")
