@@ -3,7 +3,6 @@
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
 .include ../cells/biquad.sp
-.include /tmp/comp_stub_hold.sp
 
 * 10 kHz for the lowpass, 100 kHz for the bandpass, 1 MHz for the highpass,
 * each 0.1 IB peak at this temperature

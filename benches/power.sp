@@ -3,7 +3,6 @@
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
 .include ../cells/biquad.sp
-.include /tmp/comp_stub_hold.sp
 
 isig     0 iin dc 0
 vtestsrc ntest 0 0

@@ -3,7 +3,6 @@
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
 .include ../cells/biquad.sp
-.include /tmp/comp_stub_hold.sp
 
 * AC current into x of integrator 1 (the input pin) or of integrator 2
 isig     0 iin dc 0 ac 1

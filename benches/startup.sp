@@ -4,7 +4,6 @@
 .include fixture.inc
 .param vfrom=0
 .include ../cells/biquad.sp
-.include /tmp/comp_stub_hold.sp
 
 isig     0 iin dc 0
 vtestsrc ntest 0 0

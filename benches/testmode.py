@@ -8,16 +8,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.testmode import CLOCK, ac_center, oscillate, report, settings
 
-STUB = ".include /tmp/comp_stub_hold.sp"
 
 params = settings()
 vddd = float(os.environ["SIGNOFF_VDDD"])
-center = ac_center(params, extra=STUB)
-oscillation = oscillate(params, vddd, extra=STUB)
+center = ac_center(params)
+oscillation = oscillate(params, vddd)
 report(oscillation)
 print(f"ac_center_khz = {center / 1e3:.4f}")
-if oscillation.count is None:
-    sys.exit("testmode: the counter returned no word")
-print(f"count = {oscillation.count}")
-ratio = 8 * CLOCK / oscillation.count / center if oscillation.count else 0.0
-print(f"count_ratio = {ratio:.5f}")
+# A missing word or a timeout (0) is a failed measurement, and the ratio
+# reads 0 so that the row fails rather than the bench stopping.
+count = oscillation.count or 0
+print(f"count = {count}")
+print("no count word was shifted out" if oscillation.count is None else "count word read")
+print(f"count_ratio = {8 * CLOCK / count / center if count else 0.0:.5f}")

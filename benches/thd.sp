@@ -3,7 +3,6 @@
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
 .include ../cells/biquad.sp
-.include /tmp/comp_stub_hold.sp
 
 * input at half the bias current of this temperature
 bsig     0 iin i = 0.5*ibset*(temper+273.15)/300.15*sin(2*pi*20k*time)

@@ -12,7 +12,6 @@ from ennead.netlist import flatten
 from ennead.spice import ROOT, include_files, project_text, run_deck, signoff_files
 from ennead.testmode import settings
 
-STUB = ".include /tmp/comp_stub_hold.sp"
 TOP = "xdut vdd vddd 0 ibias iin ilp ibp ihp trim4 trim3 trim2 trim1 trim0 test comp_en comp_out biquad"
 NPN = {"npn13g2"}
 LOW_VOLTAGE = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -21,22 +20,22 @@ VALUE = re.compile(r"^(\S+) = (-?[0-9.]+e[-+][0-9]+)$", re.M)
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 _, netlist = signoff_files()
-text = "\n".join([netlist.read_text(), (ROOT / "cells/biquad.sp").read_text(),
-                  Path("/tmp/comp_stub_hold.sp").read_text()])
+text = "\n".join([netlist.read_text(), (ROOT / "cells/biquad.sp").read_text()])
 devices = flatten(text, TOP, NPN | LOW_VOLTAGE | OTHER_KIT)
 npns = [device for device in devices if device.model in NPN]
 if not npns:
     sys.exit("vce: no npn13G2 found in the netlist")
 
 worst_vce, worst_lv = (-1.0, ""), (0.0, "none")
+# the comparator is on in test mode, as the tester uses it
 for mode, test in (("normal", 0), ("test", 1)):
     for ibset in (16.2e-9, 162e-9, 1.62e-6):
         for vload in (0.8, vdd - 0.8):
             name = f"vce_{mode}_{ibset * 1e9:.0f}na_{vload:.2f}v"
             body = "\n".join([
-                STUB, settings(ibset, vload=vload), project_text("benches/fixture.inc"),
+                settings(ibset, vload=vload), project_text("benches/fixture.inc"),
                 include_files("cells/biquad.sp"),
-                "isig 0 iin dc 0", f"vtestsrc ntest 0 {test * vdd}", "vcompsrc ncomp 0 {vdd}",
+                "isig 0 iin dc 0", f"vtestsrc ntest 0 {test * vdd}", f"vcompsrc ncomp 0 {test * vdd}",
                 ".control", "set num_threads=1", "op", "print all", ".endc"])
             volts = {node: float(value) for node, value in VALUE.findall(run_deck(name, body))}
             volts["0"] = 0.0

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The unit bias device is an hv MOS of w=1u l=2u, which carries IB/4 from
 * pbias or nbias. Everything on vdd is hv. The lv inverter at out is the only
-* thin-oxide part and sees vddd at most.
+* thin-oxide part and sits on vddd.
 
 .subckt comparator in en bias out vdd vddd vss
 
@@ -22,28 +22,28 @@ xnbd  nbias nbias vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2
 xnbpd nbias enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ holds every NMOS sink off
 
 * ---- input level replica --------------------------------------------------
-* mid sets the rest level of in: Vgs of xrgd plus Vsg of xrp, about 1.16 V.
+* mid sets the rest level of in, Vgs of xrgd plus Vsg of xrp (1.13 V at 27 C).
 xrq   follow_n pbias vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ one unit, IB/4 quiescent
-xrn   follow_n follow_n mid vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ wide for low Vgs, keeps xrq saturated at ss
-xrp   follow_p follow_p mid mid sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ own well, same as xinp
+xrn   follow_n follow_n mid vss sg13_hv_nmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ wide for low Vgs, keeps xrq saturated at ss
+xrp   follow_p follow_p mid mid sg13_hv_pmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ own well, same as xinp
 xrgd  follow_p follow_p vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow and long, lifts in towards 1.2 V
 xrpd  follow_n enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ input followers off
 
 * ---- class-AB input -------------------------------------------------------
 * The input current splits between the two followers, whose product stays
 * near (IB/4)^2, so in moves by only a few tens of mV at 0.7 IB.
-xinn  copy_n follow_n in vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ matches xrn
-xinp  copy_p follow_p in in sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ matches xrp, well tied to in against body effect
+xinn  copy_n follow_n in vss sg13_hv_nmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ matches xrn
+xinp  copy_p follow_p in in sg13_hv_pmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u   $ matches xrp, well tied to in against body effect
 xcpd  copy_n copy_n vdd vdd sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small gate area for a fast copy node
 xcnd  copy_p copy_p vss vss sg13_hv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small gate area for a fast copy node
 xcpu  copy_n en vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ mirror off
 xcpl  copy_p enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ mirror off
 
-* ---- current gain of 12 into sum ------------------------------------------
-xmpo  src_p copy_n vdd vdd sg13_hv_pmos w=0.3u l=0.6u m=12 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twelve copies of xcpd
-xmno  src_n copy_p vss vss sg13_hv_nmos w=0.3u l=0.6u m=12 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twelve copies of xcnd
-xmpc  sum casc_p src_p vdd sg13_hv_pmos w=0.3u l=0.5u m=12 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twelve copies of xcp2
-xmnc  sum casc_n src_n vss sg13_hv_nmos w=0.3u l=0.5u m=12 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twelve copies of xcn2
+* ---- current gain of 8 into sum -------------------------------------------
+xmpo  src_p copy_n vdd vdd sg13_hv_pmos w=0.3u l=0.6u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ eight copies of xcpd
+xmno  src_n copy_p vss vss sg13_hv_nmos w=0.3u l=0.6u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ eight copies of xcnd
+xmpc  sum casc_p src_p vdd sg13_hv_pmos w=0.3u l=0.5u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ eight copies of xcp2
+xmnc  sum casc_n src_n vss sg13_hv_nmos w=0.3u l=0.5u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ eight copies of xcn2
 
 * ---- cascode gates --------------------------------------------------------
 * Each stack repeats a mirror diode and one cascode finger at IB/4, so the
@@ -57,43 +57,49 @@ xcn2  casc_n casc_n cn1 vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.
 xcn1  cn1 cn1 vss vss sg13_hv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as xcnd
 
 * ---- hysteresis -----------------------------------------------------------
-* IB/12 is switched into sum while out is low and half of it is always drawn,
-* which puts the input thresholds near +-0.003 IB. The sink is copied from a
+* IB/13 is switched into sum while out is low and half of it is always drawn,
+* which gives about 0.007 IB of hysteresis at the input. The sink is copied from a
 * twin of the source to keep the two halves equal. The switch is an NMOS
 * driven by decide, so its gate charge kicks sum towards the new state.
-xhs   hyst pbias vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ a third of a unit, IB/12
-xhr   hnref pbias vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ twin of xhs
+xhs   hyst pbias vdd vdd sg13_hv_pmos w=1u l=6.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ unit over 3.25, IB/13
+xhr   hnref pbias vdd vdd sg13_hv_pmos w=1u l=6.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ twin of xhs
 xhd   hnref hnref vss vss sg13_hv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ two units, halves the copy
 xhk   sum hnref vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ one unit, constant half
 xhw   hyst decide sum vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum switch on sum
 
-* ---- clamp of sum ---------------------------------------------------------
-* The followers hold sum within a few tens of mV of the threshold, while
-* swing crosses their dead zone. Minimum size keeps the Miller charge small.
-* With a few nA in one follower the loop through sum and swing rings into a
-* limit cycle that makes out chatter. ccomp damps it at every corner and is
-* drawn as two parallel metal-2 lines, since a MIM cap of 0.5 fF is below the
-* kit's minimum size.
-xfn   vdd swing sum vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, about 0.8 uA at ff
-xfp   vss swing sum sum sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ minimum, own well on sum
-ccomp swing sum 0.5f
-xspd  sum enb vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u      $ sum low when off
+* ---- load of sum ----------------------------------------------------------
+* A second replica, built like the input one, sets the gates of two small
+* followers that hold sum at ref with IB/20 each. sum is then a transimpedance
+* of about 2 MOhm that compresses large inputs to about +-150 mV. The gates
+* must not be shared with the input followers: coupling through them closes
+* a slow loop around sum that makes out chatter.
+xsq   load_n pbias vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ one unit, IB/4
+xsn   load_n load_n ref vss sg13_hv_nmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ as xrn
+xsp   load_p load_p ref ref sg13_hv_pmos w=0.4u l=1u m=10 as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ as xrp
+xsg   load_p load_p vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ as xrgd
+xspl  load_n enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ load followers off
+xfn   vdd load_n sum vss sg13_hv_nmos w=0.4u l=1u m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u        $ two fingers of xsn, IB/20
+xfp   vss load_p sum sum sg13_hv_pmos w=0.4u l=1u m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u        $ two fingers of xsp, own well on sum
+xspd  sum enb vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ sum low when off
 
-* ---- first gain stage -----------------------------------------------------
-xl1   vdd sum shift1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ level shift, threshold of sum near 1.3 V
-xl1s  shift1 nbias vss vss sg13_hv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ two units, IB/2
-xa    swing shift1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ short for gain and speed
-xal   swing pbias vdd vdd sg13_hv_pmos w=1u l=1u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ about 1.5 IB, more gm here rings the clamp loop
-xspl  swing enb vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ swing low when off
+* ---- comparator, sum against ref ------------------------------------------
+* The output copies are 2 um long to keep the systematic offset near
+* 0.001 IB. decide swings rail to rail with twice the tail current.
+xdp1  pd1 sum tail vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ 1 um long for matching
+xdp2  pd2 ref tail vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ twin of xdp1
+xdt   tail nbias vss vss sg13_hv_nmos w=1u l=2u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ twelve units, 3 IB for speed
+xp1d  pd1 pd1 vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ diode load
+xp2d  pd2 pd2 vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ diode load
+xp1o  decide pd1 vdd vdd sg13_hv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ gain of 2
+xp2o  nd2 pd2 vdd vdd sg13_hv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ gain of 2
+xn2d  nd2 nd2 vss vss sg13_hv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ diode
+xn2o  decide nd2 vss vss sg13_hv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 1:1 copy
+xp1u  pd1 en vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ loads off
+xp2u  pd2 en vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ loads off
+xn2l  nd2 enb vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ copy off
 
-* ---- second gain stage ----------------------------------------------------
-xl2   vdd swing shift2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ as xl1, threshold mid dead zone
-xl2s  shift2 nbias vss vss sg13_hv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ two units, IB/2
-xb    decide shift2 vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ short, pulls decide to ground
-xbl   decide pbias vdd vdd sg13_hv_pmos w=1u l=1u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ about 2 IB, only while decide is low
-xs2l  shift2 enb vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ xb off when off
+* ---- decide -------------------------------------------------------------
 xdpu  decide en vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ decide high when off
-
 xdip  decide_b decide vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum load on decide
 xdin  decide_b decide vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum load on decide
 
@@ -118,9 +124,13 @@ cwsp      src_p    vss 0.5f
 cwsn      src_n    vss 0.5f
 cwsum     sum      vss 2f
 cwhyst    hyst     vss 0.5f
-cwsh1     shift1   vss 1f
-cwswing   swing    vss 2f
-cwsh2     shift2   vss 1f
+cwln      load_n   vss 1f
+cwlp      load_p   vss 1f
+cwref     ref      vss 1f
+cwpd1     pd1      vss 1f
+cwpd2     pd2      vss 1f
+cwnd2     nd2      vss 1f
+cwtail    tail     vss 1f
 cwdecide  decide   vss 2f
 cwdecb    decide_b vss 2f
 cwoutb    outb     vss 1f

@@ -26,6 +26,15 @@ xp out in vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends inverter
 
+* ---- inverter with a threshold near 0.8 vdd ---------------------------------
+* Drives the switch that takes the damping copy off x1. It turns that switch
+* off only after the one to vcr is on, so the npn copy never loses its
+* collector path and saturates.
+.subckt inverter_late in out vdd vss
+xp out in vdd vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xn out in vss vss sg13_hv_nmos w=0.3u l=10u  as=0.1p  ad=0.1p  ps=1.28u  pd=1.28u
+.ends inverter_late
+
 * ---- output mirrors -----------------------------------------------------------
 * o1, oc1   Q4 collector and Q4 copy of integrator 1
 * o2        Q4 collector of integrator 2
@@ -39,6 +48,7 @@ xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mode logic
 xitest test    test_b vdd vss inverter
+xilate test    test_l vdd vss inverter_late
 xicomp comp_en comp_b vdd vss inverter
 
 * M1a: lossless feedback of integrator 1, highpass copy, test branch
@@ -55,6 +65,11 @@ xtp  tp1 m1a vdd  vdd sg13_hv_pmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.
 xtc  tp2 vcp tp1  vdd sg13_hv_pmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xts  x1  test_b tp2 vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtn  x1  test stest vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Every switched current is steered to vcr while it is off, never cut, so
+* no node floats to a rail and dumps its charge onto x1 at the mode change.
+xts2 vcr test   tp2   vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn2 vcr test_b stest vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * M1b: bandpass state into integrator 2. Its pole is a real lag in the
 * two-integrator loop, so it uses the small branch.
@@ -74,14 +89,19 @@ xnlx x1  vcn lpx vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * damping copy and its balance, both removed in test mode
 xndc dc  vcn d   vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn  x1  test_b dc   vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn  x1  test_l dc   vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdv  vcr test   dc   vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdp  x1  test   px1d vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp2 vcr test_b px1d vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* comparator feed, parked on vcr while the comparator is off
-xcn  cmp comp_en op1  vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcv  vcr comp_b  op1  vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator feed and its balance, parked on vcr while the comparator is off
+* The cascode keeps the swing of the comparator input off the collectors of
+* op1, whose Cbc would otherwise kick the capacitor node at every edge.
+xncm opc vcnl op1  vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcn  cmp comp_en opc  vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcv  vcr comp_b  opc  vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp  cmp comp_b  pcmp vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcp2 vcr comp_en pcmp vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pin cascodes for the npn copies, gates near Vbe + Vgs
 xnl  ilp vcnl lpc vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -98,8 +98,11 @@ the sign-off benches of ``signoff/biquad.toml``.
    * - 1
      - A tester that raises test before starting the counter counts a limited
        oscillation.
-     - The testmode and trim benches enable the comparator, start the
-       counter with test low, raise test at 20 us and kick at 21 us.
+     - The testmode and trim benches enable the comparator at 2 us, raise
+       test at 20 us, kick at 21 us and start the counter at 23 us, so all
+       three steps fall inside one period. The counter is not started before
+       test, because raising test steps the loop and gives one comparator
+       edge of its own.
      - Fixed in the benches.
    * - 2
      - Random integrator loss is comparable to the test-mode damping.

@@ -11,10 +11,14 @@ from ennead.measure import (MeasureError, bandpass_center, decode_word_timed,
 from ennead.spice import include_files, project_text, run_deck, run_folder
 
 # ---- tester sequence, in seconds ---------------------------------------------
-START = 15e-6
+# All three steps fall within one period. The counter is started after the
+# kick, because raising test itself steps the loop and the comparator, and
+# that edge must not open the count.
+COMP_ON = 2e-6
 TEST_RISE = 20e-6
 KICK = 21e-6
 KICK_WIDTH = 1e-6
+START = 23e-6
 STOP = 140e-6
 
 CLOCK = 10e6
@@ -61,9 +65,9 @@ def ac_center(params, name="ac", extra=""):
 def oscillate(params, vddd, name="testmode", extra=""):
     """Run the tester's sequence and return the oscillation and the count.
 
-    The comparator is on from the start and the counter is started with test
-    still low. Test then rises and the loop is kicked within one period, so no
-    disturbance grows before the count can begin.
+    The comparator is enabled early and settles. Test then rises, the loop is kicked and
+    the counter is started within one period, so no disturbance grows before
+    the count begins.
 
     Icarus behind d_cosim cannot step back in time, and the filter's transient
     rejects steps, so the comparator output is recorded and replayed into the
@@ -71,7 +75,7 @@ def oscillate(params, vddd, name="testmode", extra=""):
     """
     body = "\n".join([
         _circuit(params, extra),
-        "vcompsrc ncomp 0 {vdd}",
+        f"vcompsrc ncomp 0 pwl(0 0 {COMP_ON} 0 {COMP_ON + 100e-9} {{vdd}})",
         f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + 100e-9} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
         f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
@@ -83,8 +87,8 @@ def oscillate(params, vddd, name="testmode", extra=""):
     time = run.scale
 
     edges = rising_edges(time, run["v(comp_out)"], vddd / 2)
-    edges = edges[edges > KICK]
-    quiet = (time > START) & (time < TEST_RISE)
+    edges = edges[edges > START]
+    quiet = (time > TEST_RISE - 5e-6) & (time < TEST_RISE)
     signal = run["i(vldbp)"] - np.mean(run["i(vldbp)"][quiet])
     peaks = list(peak_per_interval(time, signal, edges[:10])) if len(edges) >= 2 else []
     growth = (peaks[7] / peaks[0]) ** (1 / 7) if len(peaks) >= 8 else 0.0

@@ -59,7 +59,8 @@ alterparam rest = $&rest_level
 reset
 
 * ---- hysteresis, slow triangle of +-0.03 IB -------------------------------
-* 0.16 nA/us moves the input by less than 0.0002 IB during one delay.
+* The ramp is 0.0003 IB per us, so the figure holds a small share of the
+* delay near the thresholds.
 alterparam tri = 0.03
 reset
 tran 20n 450u 0 20n
@@ -159,23 +160,22 @@ meas tran ramp_in_r  when i(vsense)=0 rise=1 from=29.5u
 meas tran ramp_out_r when v(out)=$&half rise=1 from=29.5u
 meas tran ramp_in_f  when i(vsense)=0 fall=1 from=34.5u
 meas tran ramp_out_f when v(out)=$&half fall=1 from=34.5u
-meas tran ramp_outb_hi max v(xdut.outb) from=0 to=40u
-meas tran ramp_outb_lo min v(xdut.outb) from=0 to=40u
-meas tran ramp_out_hi  max v(out) from=0 to=40u
-meas tran ramp_out_lo  min v(out) from=0 to=40u
 let ramp_delay_rise_ns = (ramp_out_r - ramp_in_r)*1e9
 let ramp_delay_fall_ns = (ramp_out_f - ramp_in_f)*1e9
 print ramp_delay_rise_ns ramp_delay_fall_ns
 
 * ---- lv stress ------------------------------------------------------------
 * The lv inverter sits between vddd, vss, outb and out, so its largest
-* terminal voltage is the span of those four nodes.
-meas tran lv_vddd_hi max v(vddd) from=0 to=40u
-let lv_top    = (lv_vddd_hi + ramp_outb_hi + abs(lv_vddd_hi - ramp_outb_hi))/2
-let lv_top    = (lv_top + ramp_out_hi + abs(lv_top - ramp_out_hi))/2
-let lv_bottom = (ramp_outb_lo + ramp_out_lo - abs(ramp_outb_lo - ramp_out_lo))/2
-let lv_bottom = (lv_bottom - abs(lv_bottom))/2
-let lv_stress_v = lv_top - lv_bottom
+* terminal voltage at any instant is the span of those four nodes.
+let lv_a      = v(xdut.outb)
+let lv_b      = v(out)
+let lv_c      = v(vddd)
+let lv_ab_hi  = (lv_a + lv_b + abs(lv_a - lv_b))/2
+let lv_top    = (lv_ab_hi + lv_c + abs(lv_ab_hi - lv_c))/2
+let lv_ab_lo  = (lv_a + lv_b - abs(lv_a - lv_b))/2
+let lv_bottom = (lv_ab_lo - abs(lv_ab_lo))/2
+let lv_span   = lv_top - lv_bottom
+let lv_stress_v = vecmax(lv_span)
 print lv_stress_v
 
 * ---- off state and en rising ----------------------------------------------
@@ -192,15 +192,15 @@ let iddd = -i(vdig)
 meas tran off_idd  avg idd  from=10u to=19.9u
 meas tran off_iddd avg iddd from=10u to=19.9u
 meas tran off_out  max v(out) from=0 to=20u
-meas tran en_out_r when v(out)=$&half rise=1 from=20u
+meas tran en_out_r  when v(out)=$&half rise=1 from=20u
 meas tran en_in_r  when i(vsense)=0 rise=1 from=29.5u
 meas tran en_out_r2 when v(out)=$&half rise=1 from=29.5u
 meas tran en_in_f  when i(vsense)=0 fall=1 from=34.5u
-meas tran en_out_f when v(out)=$&half fall=1 from=34.5u
-let off_idd_na        = off_idd*1e9
-let off_iddd_na       = off_iddd*1e9
-let off_out_mv        = off_out*1e3
-let enable_first_ns   = (en_out_r - 20.01e-6)*1e9
+meas tran en_out_f  when v(out)=$&half fall=1 from=34.5u
+let off_idd_na           = off_idd*1e9
+let off_iddd_na          = off_iddd*1e9
+let off_out_mv           = off_out*1e3
+let enable_first_ns      = (en_out_r - 20.01e-6)*1e9
 let enable_delay_rise_ns = (en_out_r2 - en_in_r)*1e9
 let enable_delay_fall_ns = (en_out_f - en_in_f)*1e9
 print off_idd_na off_iddd_na off_out_mv

@@ -32,7 +32,7 @@ first integrator's capacitor node. The pins carry signal current only.
 Each figure below comes from one run of `signoff run signoff/biquad.toml` on
 the schematic (no block is drawn yet), worst over the corners tt, slow_cold
 (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C) unless a corner is named.
-FIGURES_TABLE
+RESULTS_PENDING_RUN
 
 Only SIGNOFF PASS is signed off. The last line of the sign-off run is
 currently SIGNOFF OPEN: the rows and parts still open are listed, with their
