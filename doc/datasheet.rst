@@ -127,7 +127,68 @@ of the ``testmode`` bench at tt on the schematic. The trim is taken once at
 5. Characteristics
 ==================
 
-CHARACTERISTICS
+The figures below are from the sign-off run given in the README, on the
+schematic, worst over tt, slow_cold and fast_hot unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Bench
+   * - Passband gain farthest from 0 dB (LP 10 kHz, BP 100 kHz, HP 1 MHz)
+     - -0.90 dB at tt, -1.04 dB at slow_cold
+     - -1 to 1 dB
+     - function
+   * - Bandpass centre, code 16
+     - 95.7 to 114.1 kHz
+     - 80 to 120 kHz
+     - ac
+   * - Bandpass centre after trim
+     - 99.7 kHz at tt, 99.8 kHz at slow_cold
+     - 97 to 103 kHz
+     - trim
+   * - Lowpass Q
+     - 0.717 to 0.735; over 30 seeds 0.69 to 0.75
+     - 0.636 to 0.778
+     - ac
+   * - Lowpass THD, 20 kHz, 0.5 IB
+     - 0.29 %
+     - 1 %
+     - thd
+   * - Largest npn13G2 VCE at 2.625 V
+     - 1.18 V at tt
+     - 1.5 V
+     - vce
+   * - Test-mode start after the kick
+     - 0.54 periods at tt
+     - 20 periods
+     - testmode
+   * - Counted over AC frequency
+     - 0.973 at tt
+     - 0.97 to 1.03
+     - testmode
+   * - Power, comparator off
+     - 15.8 uW at tt
+     - 18 uW
+     - power
+   * - Local loop phase margin
+     - 48 degrees (from closed-loop peaking)
+     - 45 degrees
+     - stability
+   * - Start-up to settled outputs
+     - 49 us at slow_cold
+     - 100 us
+     - startup
+   * - Centre over the IB line, 10 kHz to 1 MHz
+     - 0.58 to 0.60
+     - 0.9 to 1.1
+     - tuning
+
+The tuning compresses above the 200 kHz setting, and several corners of the
+test-mode, trim and vce benches do not yet simulate to the end. These rows
+are open and listed in ``signoff/pending``.
 
 6. Plots
 ========

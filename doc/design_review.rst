@@ -36,8 +36,10 @@ the sign-off benches of ``signoff/biquad.toml``.
      - Loss from base currents is about 0.02 and is outweighed by the loop's
        excess phase; both are measured and the test branch is sized with
        them (1/20 instead of 1/15).
-     - ``testmode`` bench: growth 1.25 a period at tt. Open at the corners
-       and over mismatch (no 30-seed test-mode run yet).
+     - ``testmode`` bench: growth 1.29 a period at tt. Over 30 mismatch
+       seeds (rows osc_start_mismatch and count_vs_ac_mismatch of the
+       project's configuration) 13 of 29 seeds do not grow by 1.5 over
+       seven periods. Open, on the pending list.
    * - F3
      - Counting through class-A limiting reads several percent slow.
      - serious
@@ -45,7 +47,8 @@ the sign-off benches of ``signoff/biquad.toml``.
        1 us kick of 0.1 IB starts a ring near 0.08 IB and the count ends
        before limiting.
      - ``testmode`` prints every counted period and the bandpass peak in it;
-       count_vs_ac 0.982 at tt. Met at tt.
+       count_vs_ac 0.973 at tt, at the limit. Open at fast_hot, where the
+       transient stalls the solver.
    * - F4
      - Lag in the damping path or in-loop mirrors moves f0, the count and
        THD.
@@ -59,8 +62,9 @@ the sign-off benches of ``signoff/biquad.toml``.
        close.
      - serious
      - The untrimmed centre is set near 104 kHz at tt; a count-to-AC ratio
-       r = 0.982 from the tt schematic removes the systematic offset.
-     - ``trim`` bench, bp_center_trimmed 100.8 kHz at tt.
+       r = 0.973 from the tt schematic removes the systematic offset.
+     - ``trim`` bench, bp_center_trimmed 99.7 kHz at tt and 99.8 kHz at
+       slow_cold. Open at fast_hot, where the transient stalls the solver.
    * - F6
      - A missing, saturated or glitched count became a valid trim.
      - serious
@@ -81,7 +85,8 @@ the sign-off benches of ``signoff/biquad.toml``.
    * - F9
      - Budget corrections for power, noise, VCE and run time.
      - minor
-     - Power 15.7 uW at tt with Q1 and Q4 at 2 IB; VCE 1.20 V at 2.625 V.
+     - Power 15.8 uW at tt with Q1 and Q4 at 2 IB; VCE 1.18 V at 2.625 V
+       at tt.
      - ``power`` and ``vce`` benches; run times in the README.
 
 2. Second review of the plan
@@ -106,8 +111,10 @@ the sign-off benches of ``signoff/biquad.toml``.
      - Fixed in the benches.
    * - 2
      - Random integrator loss is comparable to the test-mode damping.
-     - Not yet measured: a 30-seed test-mode record is still to be added.
-     - Open, on the pending list.
+     - Rows osc_start_mismatch and count_vs_ac_mismatch run testmode over
+       30 seeds: 13 of 29 do not start clearly. Larger loop arrays or an
+       adjustable test branch are the next step.
+     - Still open, listed.
    * - 3
      - No bench simulates the extracted core.
      - The core is not drawn yet.

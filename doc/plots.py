@@ -38,7 +38,8 @@ def response():
 
 def tuning():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in ("tt", "slow_cold", "fast_hot"):
+    # slow_cold is left out while its tuning run does not converge
+    for corner in ("tt", "fast_hot"):
         settings, centers = [], []
         for path in sorted((RUNS / f"tuning/{corner}").glob("tuning_*")):
             text = path.name.removeprefix("tuning_")

@@ -29,14 +29,57 @@ first integrator's capacitor node. The pins carry signal current only.
 
 ## 2 Results
 
-Each figure below comes from one run of `signoff run signoff/biquad.toml` on
-the schematic (no block is drawn yet), worst over the corners tt, slow_cold
-(ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C) unless a corner is named.
-RESULTS_PENDING_RUN
+The table below is the sign-off table of one run of `bash .ci/run` in a
+fresh clone (`signoff run signoff/biquad.toml`), worst over the corners tt,
+slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). Every figure
+is from the schematic: no block is drawn yet. A row reads "not measured"
+when a run at one corner failed; the figures of its other corners are given
+after the table.
+
+| Row | Limit | Worst | Unit | Where | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | at least -1, at most 1 | -0.903 | dB | tt | function | schematic | met on the schematic |
+| function | at least -1, at most 1 | -1.0355 | dB | slow_cold | function | schematic | missed on the schematic |
+| bp_center_untrimmed | at least 80, at most 120 | 114.09 | kHz | fast_hot | ac | schematic | met on the schematic |
+| bp_center_trimmed | at least 97, at most 103 | - | kHz | - | trim | - | not measured |
+| tuning_linearity | at least 0.9, at most 1.1 | - |  | - | tuning | - | not measured |
+| lp_q | at least 0.6364, at most 0.7778 | 0.73459 |  | fast_hot | ac | schematic | met on the schematic |
+| lp_q_mismatch | at least 0.6364, at most 0.7778 | 0.75191 |  | tt sample 20 | ac | schematic | met on the schematic |
+| lp_thd | at most 1 | 0.293 | % | slow_cold | thd | schematic | met on the schematic |
+| npn_vce | at most 1.5 | - | V | - | vce | - | not measured |
+| osc_start | at most 20 | - | periods | - | testmode | - | not measured |
+| count_vs_ac | at least 0.97, at most 1.03 | - |  | - | testmode | - | not measured |
+| power | at most 18 | 15.813 | uW | tt | power | schematic | met on the schematic |
+| loop_stability | at least 45 | 48.45 | deg | tt | stability | schematic | met on the schematic |
+| startup | at most 100 | 49.141 | us | slow_cold | startup | schematic | met on the schematic |
+| model_agreement | at least 0.98, at most 1.02 | - |  | - | model | - | not measured |
+| bp_dynamic_range | at least 50 | - | dB | - | model | - | not measured (stretch) |
+| tuning_1khz_hot | at least 0.9, at most 1.1 | 1.1327 |  | fast_hot temp=70 | tuning | schematic | missed on the schematic (stretch) |
+| counter_bench | at most 0 | 0 |  | tt | counter_tb | RTL | met |
+| counter_bench_checks | at least 16 | 243 |  | tt | counter_tb | RTL | met |
+| counter_reset | at most 0 | 0 |  | tt | counter_tb | RTL | met |
+| counter_setup_slack | at least 0 | - | ns | - | counter_flow | - | not measured |
+| counter_hold_slack | at least 0 | - | ns | - | counter_flow | - | not measured |
+| counter_route | at most 0 | - |  | - | counter_flow | - | not measured |
+| osc_start_mismatch | at most 20 | - | periods | - | testmode | - | not measured |
+| count_vs_ac_mismatch | at least 0.97, at most 1.03 | - |  | - | testmode | - | not measured |
+
+Rows with a failed corner, from the same run (schematic):
+
+| Row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bp_center_trimmed (kHz) | 99.70 (code 13) | 99.84 (code 19) | run stalled |
+| npn_vce (V, at 2.625 V) | 1.18 | operating point failed | operating point failed |
+| osc_start (periods) | 0.54 | 0.56 | run stalled |
+| count_vs_ac | 0.973 | 0.972 | run stalled |
+| tuning_linearity | 0.584 | operating point failed | 0.602 |
+| osc_start_mismatch, 30 seeds at tt | 13 of 29 do not start, one run stalled | | |
+
+The lowpass Q over 30 mismatch seeds has a sigma of 0.016 (0.69 to 0.75).
 
 Only SIGNOFF PASS is signed off. The last line of the sign-off run is
-currently SIGNOFF OPEN: the rows and parts still open are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+currently SIGNOFF OPEN: every row and part still open is listed, with its
+reason, in `signoff/pending`, which CI prints.
 
 ## 3 Set-up and use
 
@@ -65,4 +108,25 @@ that kind:
 
 ## 5 Run time
 
-CPU_TABLE
+The whole of `bash .ci/run` took 11 minutes of wall time on 8 cores, about
+75 CPU minutes, in the fresh clone above. The CPU time of one run of each
+bench at tt, taken with `time signoff sim` while the circuit was designed,
+is below; the first-cut comparator was not yet in place for all but the
+test-mode benches, which reran with it.
+
+| Bench | CPU time of one tt run |
+|---|---|
+| ac | 6 s (30 mismatch seeds: 170 s) |
+| tuning | 40 s |
+| thd | 20 s |
+| function | 110 s |
+| vce | 30 s |
+| testmode | 30 s (30 mismatch seeds: 13 min) |
+| trim | 30 s |
+| power | 15 s |
+| stability | 8 s |
+| startup | 17 s |
+| counter_tb | 1 s |
+
+A failed operating point or a stalled transient can take ngspice several
+minutes before it gives up, which is most of the difference.
