@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.testmode import CLOCK, ac_center, oscillate, report, settings
 
-
 params = settings()
 vddd = float(os.environ["SIGNOFF_VDDD"])
 center = ac_center(params)

@@ -26,10 +26,10 @@ xp out in vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends inverter
 
-* ---- inverter with a threshold near 0.8 vdd ---------------------------------
-* Drives the switch that takes the damping copy off x1. It turns that switch
-* off only after the one to vcr is on, so the npn copy never loses its
-* collector path and saturates.
+* ---- inverter with a threshold near 0.7 vdd ---------------------------------
+* Drives the switch that takes the damping copy off x1, so that switch opens
+* late, near where the one to vcr closes, and the npn copy is left without a
+* collector path for a few ns at most (1.69 to 1.79 V threshold at 2.375 V).
 .subckt inverter_late in out vdd vss
 xp out in vdd vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xn out in vss vss sg13_hv_nmos w=0.3u l=10u  as=0.1p  ad=0.1p  ps=1.28u  pd=1.28u

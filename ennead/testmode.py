@@ -65,9 +65,9 @@ def ac_center(params, name="ac", extra=""):
 def oscillate(params, vddd, name="testmode", extra=""):
     """Run the tester's sequence and return the oscillation and the count.
 
-    The comparator is enabled early and settles. Test then rises, the loop is kicked and
-    the counter is started within one period, so no disturbance grows before
-    the count begins.
+    The comparator is enabled early and settles. Test then rises, the loop is
+    kicked and the counter is started within one period, so no disturbance
+    grows before the count begins.
 
     Icarus behind d_cosim cannot step back in time, and the filter's transient
     rejects steps, so the comparator output is recorded and replayed into the
