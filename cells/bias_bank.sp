@@ -18,17 +18,18 @@ xs  out sw d vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ibias     PTAT current sunk by the chip from the reference diode
 * sb1..sc2  IB sinks of the integrator base and capacitor lines
 * sx2       2 IB removal at x of integrator 2
-* stest     2 IB/20 sink of the test branch, 3u against 2u units of IB/15
+* slp       2 IB sink of the lowpass pin
+* scf       2 IB sink of the comparator feed
+* stest     2 IB/15 sink of the test branch
 * scmp      IB sink feeding the comparator bias
-* px1l      IB source at x1 balancing the lowpass copy
-* px1d      k IB source at x1 balancing the damping copy
-* plp, pbp  IB and k IB sources balancing the pin copies
-* pcmp      IB source balancing the comparator feed
-* vcn       cascode gate, npn collectors near 2 Vbe
-* vcnl      cascode gate, pin copies near 1 Vbe
+* px1l      2 IB source at x1 balancing the lowpass copy
+* px1d      k 2 IB source balancing the damping copy
+* pbp       k 2 IB source balancing the bandpass pin copy
+* vcn       cascode gate, Q4 collectors at the level of x
+* vcnl      cascode gate, copy collectors near 1 Vbe
 * vcp       PMOS cascode gate
 .subckt bias_bank ibias trim4 trim3 trim2 trim1 trim0
-+ sb1 sc1 sb2 sc2 sx2 stest scmp px1l px1d plp pbp pcmp
++ sb1 sc1 sb2 sc2 sx2 slp scf stest scmp px1l px1d pbp
 + vcn vcnl vcp vcr vdd vss
 
 * reference diode at the pin, 200 units for a 0.5-unit trim step
@@ -46,17 +47,19 @@ xtb4  ntr ibias trim4 vdd vss trim_branch units=48
 xnref ntr ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwtr  ntr vss 20f
 
-* integrator sinks: capacitor lines 4 IB/3, base lines twice that for the
-* half-area Q3; 20 and 40 units of 2u/8u for 1 % ratio sigma. The units are
-* kept small because the gate line charges from IB alone at power-up.
-xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Integrator sinks. The base line takes half the capacitor line's current,
+* as Q2 has half the area of Q3. The units are kept small because the gate
+* line charges from IB alone at power-up.
+xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * removal and auxiliary sinks
 xsx2  sx2   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstst stest ntr vss vss sg13_hv_nmos w=3u l=8u m=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xslp  slp   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xscf  scf   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstst stest ntr vss vss sg13_hv_nmos w=2u l=8u m=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xscmp scmp  ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS source line, five units of IB/5
@@ -64,29 +67,26 @@ xnvbp vbp ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=
 xpvbp vbp vbp vdd vdd sg13_hv_pmos w=1.5u l=6u m=5 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 cwbp  vbp vss 20f
 
-* cascode gate vcp, a long diode leaves about 0.35 V on every source
+* cascode gate vcp, a long diode leaves about 0.35 V on every main device
 xnvcp vcp ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpvcp vcp vcp vdd vdd sg13_hv_pmos w=1u l=30u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascoded sources in units of IB/5: damping balance 101/64 of 2 IB,
-* bandpass pin balance 90/64 of 2 IB
+* cascoded sources in units of IB/5, k 2 IB rounded to 14 units
 xpx1l px1l vbp vcp vdd psource units=10
-xpx1d px1d vbp vcp vdd psource units=16
-xplp  plp  vbp vcp vdd psource units=10
-xpbp  pbp  vbp vcp vdd psource units=14
-xpcmp pcmp vbp vcp vdd psource units=10
+xpx1d px1d vbp vcp vdd psource units=14
+xppbp pbp  vbp vcp vdd psource units=14
 
-* ground-referred cascode gates and collector rail
+* Cascode gates referred to ground. Each stack repeats the density of the
+* devices it biases: vcn puts the Q4 collectors at the level of x, so Q1
+* and Q4 see the same Early effect, and vcnl puts the copies near 1 Vbe.
 xpvgr vcn vbp vcp vdd psource units=2
 xnvgr vcn vcn nq1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqg1  nq1 nq1 nq2 vss npn13G2 Nx=1 selft=0
-xqg2  nq2 nq2 vss vss npn13G2 Nx=1 selft=0
-xqg3  nq1 nq1 nq2 vss npn13G2 Nx=1 selft=0
-xqg4  nq2 nq2 vss vss npn13G2 Nx=1 selft=0
+xqg1  nq1 nq1 nq2 vss npn13G2 Nx=8 selft=0
+xqg2  nq2 nq2 vss vss npn13G2 Nx=8 selft=0
 xpvgl vcnl vbp vcp vdd psource units=2
 xnvgl vcnl vcnl nq3 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqg5  nq3 nq3 vss vss npn13G2 Nx=1 selft=0
-xqg6  nq3 nq3 vss vss npn13G2 Nx=1 selft=0
+xqg3  nq3 nq3 vss vss npn13G2 Nx=8 selft=0
+
 * cascode gate decoupling against the mode switches
 xdcn vcn  vss cap_cmim w=15u l=15u
 xdcl vcnl vss cap_cmim w=15u l=15u
@@ -98,7 +98,7 @@ cwq3  nq3 vss 10f
 cwcn  vcn vss 20f
 cwcl  vcnl vss 20f
 
-* vcr follower sized for about 6 IB of collector current
+* vcr follower for the 4 IB of follower collectors
 xnvcr vdd vcn vcr vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 cwcr  vcr vss 50f
 .ends bias_bank
@@ -106,5 +106,5 @@ cwcr  vcr vss 50f
 * ---- cascoded PMOS source ---------------------------------------------------
 .subckt psource out g gc vdd units=1
 xp out1 g  vdd vdd sg13_hv_pmos w=1.5u l=6u m={units} as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc out  gc out1 vdd sg13_hv_pmos w=2u l=1u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc out  gc out1 vdd sg13_hv_pmos w=4u l=1u m={units} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends psource

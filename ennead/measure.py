@@ -306,6 +306,69 @@ def lowpass_q(freq, response):
     return float(f0), float(q)
 
 
+def value_at(freq, response, at):
+    """Complex response at one frequency, interpolated in log f."""
+    freq, response = _frequency_sweep(freq, response, "response")
+    at = _positive(at, "frequency")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"response: {at:.6g} Hz lies outside the sweep")
+    log_freq = np.log10(freq)
+    log_at = math.log10(at)
+    real = np.interp(log_at, log_freq, response.real)
+    imag = np.interp(log_at, log_freq, response.imag)
+    return complex(real, imag)
+
+
+def lowpass_q_at_center(freq, lowpass, center):
+    """Q read as the lowpass gain at the bandpass centre over its DC gain.
+
+    The first point of the sweep stands for DC, so it must lie at least a
+    decade below the centre.
+    """
+    freq, lowpass = _frequency_sweep(freq, lowpass, "lowpass")
+    if freq[0] > center / 10:
+        raise MeasureError("lowpass: the sweep starts less than a decade below the centre")
+    if np.any(lowpass == 0):
+        raise MeasureError("lowpass: response is zero at some frequency")
+    if not freq[0] <= center <= freq[-1]:
+        raise MeasureError(f"lowpass: {center:.6g} Hz lies outside the sweep")
+
+    # 1/H of a second-order lowpass is quadratic in f, as in lowpass_q
+    nearest = int(np.argmin(np.abs(freq - center)))
+    first = min(max(nearest - 1, 0), len(freq) - 3)
+    points = freq[first:first + 3]
+    inverse = np.polyval(np.polyfit(points, 1 / lowpass[first:first + 3], 2), center)
+    return float(1 / abs(inverse) / abs(lowpass[0]))
+
+
+def integrator_losses(freq, bandpass, open_loop, damping):
+    """Loss of integrator 1 and 2 from two bandpass measurements, as (e1, e2).
+
+    bandpass is the filter's response, whose first point lies far below the
+    centre, where it equals damping e2 / (1 + e2 (damping + e1)). open_loop is the bandpass gain near
+    DC with the lowpass state held still, damping / (damping + e1). Both are
+    relative to a unit input current. e2 takes its sign from the response at
+    the centre, which a lossless loop turns to a real gain of about one.
+    """
+    freq, bandpass = _frequency_sweep(freq, bandpass, "bandpass")
+    damping = _positive(damping, "damping")
+    try:
+        open_loop = complex(open_loop)
+    except (TypeError, ValueError):
+        raise MeasureError(f"open loop: {open_loop!r} is not a number") from None
+    if not math.isfinite(abs(open_loop)) or open_loop == 0:
+        raise MeasureError("open loop: no finite, nonzero gain")
+    center = bandpass_center(freq, bandpass)
+    if freq[0] > center / 1000:
+        raise MeasureError("bandpass: the sweep starts less than three decades below the centre")
+    at_center = value_at(freq, bandpass, center)
+    direction = at_center / abs(at_center)
+    e1 = damping / abs(open_loop) - damping
+    floor = (bandpass[0] / direction).real
+    e2 = floor / (damping - floor * (damping + e1))
+    return float(e1), float(e2)
+
+
 def gain_db(ratio):
     """Magnitude of a ratio in dB."""
     try:

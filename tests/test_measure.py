@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from ennead.measure import (
+    integrator_losses, lowpass_q_at_center, value_at,
     MeasureError,
     bandpass_center,
     decode_word,
@@ -88,6 +89,60 @@ def test_bandpass_not_finite():
     bandpass[10] = np.nan
     with pytest.raises(MeasureError, match="non-finite"):
         bandpass_center(SWEEP, bandpass)
+
+
+# ----------------------------------------------------------------------------
+# Two lossy integrators in a loop
+# ----------------------------------------------------------------------------
+
+LOW_SWEEP = 10 ** np.arange(0.0, 7.0 + 1e-9, 0.02)
+
+
+def lossy_loop(freq, f0, damping, loss1, loss2, sign=-1):
+    """Bandpass and lowpass pins and the open-loop bandpass gain at DC."""
+    tau_s = 2j * np.pi * freq / (2 * np.pi * f0)
+    denominator = (tau_s + damping + loss1) * (tau_s + loss2) + 1
+    state = (tau_s + loss2) / denominator
+    return sign * damping * state, 1 / denominator, sign * damping / (damping + loss1)
+
+
+@pytest.mark.parametrize("loss1, loss2", [(0.02, -0.004), (-0.004, 0.02), (0.0, 0.0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_integrator_losses(loss1, loss2, sign):
+    bandpass, _, open_loop = lossy_loop(LOW_SWEEP, 100e3, 1.406, loss1, loss2, sign)
+    measured = integrator_losses(LOW_SWEEP, bandpass, open_loop, 1.406)
+    assert measured == pytest.approx((loss1, loss2), abs=2e-4)
+
+
+def test_integrator_losses_needs_low_start():
+    bandpass, _, open_loop = lossy_loop(SWEEP, 100e3, 1.406, 0.01, 0.01)
+    with pytest.raises(MeasureError, match="three decades"):
+        integrator_losses(SWEEP, bandpass, open_loop, 1.406)
+
+
+@pytest.mark.parametrize("open_loop", [float("nan"), 0, "x"])
+def test_integrator_losses_bad_open_loop(open_loop):
+    bandpass, _, _ = lossy_loop(LOW_SWEEP, 100e3, 1.406, 0.01, 0.01)
+    with pytest.raises(MeasureError):
+        integrator_losses(LOW_SWEEP, bandpass, open_loop, 1.406)
+
+
+@pytest.mark.parametrize("f0, q", BIQUADS)
+def test_lowpass_q_at_center(f0, q):
+    lowpass, _ = biquad(LOW_SWEEP, f0, q)
+    assert lowpass_q_at_center(LOW_SWEEP, lowpass, f0) == pytest.approx(q, rel=0.002)
+
+
+def test_lowpass_q_at_center_needs_low_start():
+    lowpass, _ = biquad(SWEEP, 5e3, 0.707)
+    with pytest.raises(MeasureError, match="decade"):
+        lowpass_q_at_center(SWEEP, lowpass, 5e3)
+
+
+def test_value_at_outside_sweep():
+    lowpass, _ = biquad(SWEEP, 100e3, 0.707)
+    with pytest.raises(MeasureError, match="outside"):
+        value_at(SWEEP, lowpass, 10.0)
 
 
 def test_gain_db():
