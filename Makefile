@@ -5,12 +5,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/biquad.toml
+CORE    := signoff/core.toml
 
 include mk/counter.mk
+include mk/layout.mk
 
 .PHONY: all typical test pytest signoff clean
 
-all: counter
+all: counter layout
 
 # ----------------------------------------------------------------------------
 # Main job at the typical corner: the three-tone function bench
@@ -26,8 +28,9 @@ test: counter pytest signoff
 pytest: counter
 	$(PYTHON) -m pytest -q
 
-signoff: counter
+signoff: counter layout
 	cat signoff/pending
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -84,10 +84,4 @@ xl4 lpx c2 vss vss copy_row8
 xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
-
-* estimated wiring of the four arrays
-cwd   d   vss 20f
-cwbp  bp  vss 10f
-cwhp  hp  vss 10f
-cwlpx lpx vss 15f
 .ends gain_cell

@@ -61,10 +61,4 @@ xc0 c vss cap_cmim w=40.78u l=40.78u
 xc1 c vss cap_cmim w=40.78u l=40.78u
 xc2 c vss cap_cmim w=40.78u l=40.78u
 xc3 c vss cap_cmim w=40.78u l=40.78u
-
-* estimated wiring of the interleaved arrays
-cwx x vss 30f
-cwb b vss 20f
-cwc c vss 40f
-cwo o vss 15f
 .ends integrator

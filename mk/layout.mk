@@ -1,0 +1,26 @@
+# ============================================================================
+# layout.mk    Core layout build from the kit's PCells
+# ============================================================================
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+LAYOUT_SCRIPT := layout/core.py
+LAYOUT_GDS    := build/gds/integrator.gds build/gds/gain_cell.gds
+
+.PHONY: layout layout_plot
+
+# ----------------------------------------------------------------------------
+# GDS of the integrator and the gain cell
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT_GDS)
+
+# one run writes both cells
+$(LAYOUT_GDS) &: $(LAYOUT_SCRIPT)
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) $(LAYOUT_SCRIPT) build/gds
+
+# ----------------------------------------------------------------------------
+# Datasheet picture of both cells
+# ----------------------------------------------------------------------------
+layout_plot: $(LAYOUT_GDS)
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/gds doc/plots/core_layout.png

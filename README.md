@@ -93,6 +93,7 @@ that kind:
 |---|---|
 | `bash .ci/run` | installs what the project uses, builds the counter, runs pytest, then `signoff run` on every configuration in `signoff/` |
 | `make typical` | builds the counter and runs the three-tone function bench at tt |
+| `make layout` | draws the integrator and gain cell into `build/gds` with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## 4 Files
 
@@ -100,10 +101,11 @@ that kind:
 |---|---|
 | `cells/` | one hand-written SPICE block a file: bias_bank, integrator, gain_cell, output_mirrors, comparator, and the top level biquad |
 | `benches/` | ngspice decks and command benches, one per bench name of the limits |
+| `layout/` | core.py, the KLayout script that draws the integrator and the gain cell from the kit's PCells |
 | `rtl/`, `tb/` | freq_counter and its self-checking bench |
 | `ennead/` | measurement, trim conversion and bench helpers (Python) |
 | `tests/` | pytest cases; `tests/cases` holds the inputs written for them |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (biquad of kind models, core of kind analog), the locked limits and the pending list |
 | `doc/` | datasheet, design review record and design notes |
 
 ## 5 Run time
