@@ -88,10 +88,4 @@ xl7 lpx c2 vss vss copy_row8
 * c2 balance: 116 more units sit on c1 than on c2, about 0.39 pF of
 * junction, and without this plate Q reads 2 % high
 xcbal c2 vss cap_cmim w=16.1u l=16.1u
-
-* estimated wiring of the four arrays
-cwd   d   vss 20f
-cwbp  bp  vss 10f
-cwhp  hp  vss 10f
-cwlpx lpx vss 15f
 .ends gain_cell
