@@ -11,12 +11,15 @@ from ennead.testmode import CLOCK, ac_center, oscillate, report, settings
 params = settings()
 vddd = float(os.environ["SIGNOFF_VDDD"])
 center = ac_center(params)
-oscillation = oscillate(params, vddd)
-report(oscillation)
 print(f"ac_center_khz = {center / 1e3:.4f}")
-# A missing word or a timeout (0) is a failed measurement, and the ratio
-# reads 0 so that the row fails rather than the bench stopping.
-count = oscillation.count or 0
-print(f"count = {count}")
-print("no count word was shifted out" if oscillation.count is None else "count word read")
-print(f"count_ratio = {8 * CLOCK / count / center if count else 0.0:.5f}")
+
+# the tester's 100 ns test edge, then the slowest edge the datasheet allows
+for suffix, edge in (("", 100e-9), ("_slow_edge", 1e-6)):
+    oscillation = oscillate(params, vddd, name=f"testmode{suffix}", edge=edge)
+    report(oscillation, suffix)
+    # A missing word or a timeout (0) is a failed measurement, and the ratio
+    # reads 0 so that the row fails rather than the bench stopping.
+    count = oscillation.count or 0
+    print(f"count{suffix} = {count}")
+    print("no count word was shifted out" if oscillation.count is None else "count word read")
+    print(f"count_ratio{suffix} = {8 * CLOCK / count / center if count else 0.0:.5f}")

@@ -61,4 +61,9 @@ xc0 c vss cap_cmim w=40.78u l=40.78u
 xc1 c vss cap_cmim w=40.78u l=40.78u
 xc2 c vss cap_cmim w=40.78u l=40.78u
 xc3 c vss cap_cmim w=40.78u l=40.78u
+
+* Lead from x to b. With the followers at the base lines' share of the
+* current, the b pole sits near 16 f0 and the highpass pin peaked 1.2 dB
+* at 1 MHz. The plate lets b follow x above the b pole.
+xcxb b x cap_cmim w=11.55u l=11.55u
 .ends integrator

@@ -2,6 +2,7 @@
 # testmode.py   Test-mode oscillation and AC centre of the whole biquad
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -62,7 +63,7 @@ def ac_center(params, name="ac", extra=""):
     return bandpass_center(table.scale, table.complex("i(vldbp)"))
 
 
-def oscillate(params, vddd, name="testmode", extra=""):
+def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     """Run the tester's sequence and return the oscillation and the count.
 
     The comparator is enabled early and settles. Test then rises, the loop is
@@ -76,7 +77,7 @@ def oscillate(params, vddd, name="testmode", extra=""):
     body = "\n".join([
         _circuit(params, extra),
         f"vcompsrc ncomp 0 pwl(0 0 {COMP_ON} 0 {COMP_ON + 100e-9} {{vdd}})",
-        f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + 100e-9} {{vdd}})",
+        f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + edge} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
         f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -124,10 +125,13 @@ def count_replay(time, comparator, name):
         return None
 
 
-def report(oscillation):
+def report(oscillation, suffix=""):
     """Print the periods and envelope of the counted window."""
     for index, (period, peak) in enumerate(zip(oscillation.periods, oscillation.peaks), start=1):
-        print(f"period_us_{index} = {period * 1e6:.4f}")
-        print(f"peak_na_{index} = {peak * 1e9:.3f}")
-    print(f"growth_per_period = {oscillation.growth:.4f}")
-    print(f"start_periods = {oscillation.start_periods:.3f}")
+        print(f"period_us_{index}{suffix} = {period * 1e6:.4f}")
+        print(f"peak_na_{index}{suffix} = {peak * 1e9:.3f}")
+    print(f"growth_per_period{suffix} = {oscillation.growth:.4f}")
+    # a ring that grows by g a period has a net damping of -ln(g)/pi
+    damping = -math.log(oscillation.growth) / math.pi if oscillation.growth > 0 else 0.0
+    print(f"net_damping{suffix} = {damping:.4f}")
+    print(f"start_periods{suffix} = {oscillation.start_periods:.3f}")

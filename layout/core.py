@@ -44,6 +44,7 @@ SPINE_WIDTH = 1.0
 CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
+LEAD_SIDE    = 11.55   # x to b plate of the integrator, 0.2 pF
 BALANCE_SIDE = 16.1    # c2 balance plate of the gain cell, 0.39 pF
 
 
@@ -239,6 +240,20 @@ def integrator(layout):
     yv = y0 + 20
     sheet.box("Metal5", x0 + CAP_PITCH + 30, yv - 2.0, spines["vss"] + 0.75, yv + 2.0)
     sheet.pcell("via_stack", spines["vss"], yv, b_layer="Metal4", t_layer="Metal5",
+                vn_columns=2, vn_rows=2)
+
+    # x to b plate below the capacitor block, top plate on b
+    side = LEAD_SIDE
+    xl = x0 + CAP_PITCH - side / 2
+    yl = y0 - 3.0 - side - (CAP_OUTLINE - CAP_SIDE)
+    sheet.pcell("cmim", xl, yl, w=f"{side}u", l=f"{side}u")
+    yb = yl + side - 3.5
+    sheet.box("TopMetal1", xl + 3.0, yb - 2.0, spines["b"] + 1.05, yb + 2.0)
+    sheet.pcell("via_stack", spines["b"], yb, b_layer="Metal4", t_layer="TopMetal1",
+                vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
+    yx = yl + 3.5
+    sheet.box("Metal5", xl + 3.0, yx - 2.0, spines["x"] + 0.75, yx + 2.0)
+    sheet.pcell("via_stack", spines["x"], yx, b_layer="Metal4", t_layer="Metal5",
                 vn_columns=2, vn_rows=2)
     return sheet.cell
 
