@@ -7,6 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/biquad.toml
 
 include mk/counter.mk
+include mk/crossing.mk
+include mk/f5.mk
 
 .PHONY: all typical test pytest signoff clean
 

@@ -10,7 +10,9 @@ vsup  vdd  0 pwl(0 {vfrom*vdd}  10u {vdd})
 vsupd vddd 0 pwl(0 {vfrom*vddd} 10u {vddd})
 
 * chip PTAT bias, 50 GOhm and 0.2 pF at its output (a cascoded source)
-bptat ibias 0 i = {ibset}*(temper+273.15)/300.15
+* ibscale moves this source alone, to place the untrimmed centre for trim runs
+.param ibscale=1
+bptat ibias 0 i = {ibset*ibscale}*(temper+273.15)/300.15
 rptat ibias 0 50g
 cptat ibias 0 0.2p
 

@@ -2,6 +2,7 @@
 # testmode.py   Test-mode oscillation and AC centre of the whole biquad
 # ----------------------------------------------------------------------------
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -45,7 +46,17 @@ def settings(ibset=162e-9, code=16, vload=1.2):
 
 def _circuit(params, extra):
     return "\n".join([params, extra, project_text("benches/fixture.inc"),
-                      include_files("cells/biquad.sp")])
+                      _bias_scale(), include_files("cells/biquad.sp")])
+
+
+def _bias_scale():
+    """The bias scale of the sign-off run, restated after the fixture.
+
+    The sign-off header sets ibscale ahead of the fixture, whose own default
+    would then win, so a scale given with --at is read from SIGNOFF_IBSCALE.
+    """
+    scale = os.environ.get("SIGNOFF_IBSCALE")
+    return f".param ibscale={float(scale):.6g}" if scale else ""
 
 
 def ac_center(params, name="ac", extra=""):

@@ -93,6 +93,8 @@ that kind:
 |---|---|
 | `bash .ci/run` | installs what the project uses, builds the counter, runs pytest, then `signoff run` on every configuration in `signoff/` |
 | `make typical` | builds the counter and runs the three-tone function bench at tt |
+| `make crossing` | runs the short benches once at the crossing corners of `crossing/crossing.toml`, outside CI (`doc/crossing.rst`) |
+| `make f5` | runs the trim at tt with the untrimmed centre placed at 82 and 120 kHz (`doc/f5-trim.rst`) |
 
 ## 4 Files
 
@@ -104,6 +106,8 @@ that kind:
 | `ennead/` | measurement, trim conversion and bench helpers (Python) |
 | `tests/` | pytest cases; `tests/cases` holds the inputs written for them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossing/` | the configuration of the crossing corners, which CI does not run |
+| `scripts/` | scripts of the runs recorded outside CI |
 | `doc/` | datasheet, design review record and design notes |
 
 ## 5 Run time
