@@ -9,6 +9,8 @@ CORE    := signoff/core.toml
 
 include mk/counter.mk
 include mk/layout.mk
+include mk/crossing.mk
+include mk/f5.mk
 
 .PHONY: all typical test pytest signoff clean
 
