@@ -4,10 +4,10 @@
 * Decks set ibset (IB at 27 C), bit4..bit0, vload and the sources isig,
 * vtestsrc and vcompsrc before including this file.
 
-* supplies, ramped in 10 us from vfrom of their value (startup bench)
-.param vfrom=1
-vsup  vdd  0 pwl(0 {vfrom*vdd}  10u {vdd})
-vsupd vddd 0 pwl(0 {vfrom*vddd} 10u {vddd})
+* supplies, ramped in tramp from vfrom of their value (startup bench)
+.param vfrom=1 tramp=10u
+vsup  vdd  0 pwl(0 {vfrom*vdd}  {tramp} {vdd})
+vsupd vddd 0 pwl(0 {vfrom*vddd} {tramp} {vddd})
 
 * chip PTAT bias, 50 GOhm and 0.2 pF at its output (a cascoded source)
 * ibscale moves this source alone, to place the untrimmed centre for trim runs

@@ -1,4 +1,4 @@
-* startup bench: supply ramp to settled outputs at the 100 kHz setting
+* startup bench: fast and slow supply ramps to settled outputs, 100 kHz setting
 
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
@@ -9,10 +9,17 @@ isig     0 iin dc 0
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
+* supply ramps of 10 us (the row), 0.1 us and 200 us, each followed by at
+* least 300 us of settling
 .control
 set num_threads=1
-tran 0.1u 400u 0 0.2u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt i(vldlp) i(vldbp) i(vldhp)
+foreach ramp 10u 0.1u 200u
+  alterparam tramp = $ramp
+  reset
+  tran 0.1u 520u 0 0.2u
+  wrdata startup_$ramp i(vldlp) i(vldbp) i(vldhp)
+  destroy all
+end
 .endc

@@ -16,7 +16,7 @@ foreach setting 1.62n 16.2n 32.4n 81n 162n 324n 810n 1.62u
   alterparam ibset = $setting
   reset
   op
-  ac dec 60 100 30meg
+  ac dec 60 10 30meg
   wrdata tuning_$setting i(vldbp) i(vldlp)
   destroy all
 end

@@ -79,12 +79,12 @@ xppbp pbp  vbp vcp vdd psource units=14
 * Cascode gates referred to ground. Each stack repeats the density of the
 * devices it biases: vcn puts the Q4 collectors at the level of x, so Q1
 * and Q4 see the same Early effect, and vcnl puts the copies near 1 Vbe.
-xpvgr vcn vbp vcp vdd psource units=2
-xnvgr vcn vcn nq1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpvgr vcn vbp vcp vdd psource units=5
+xnvgr vcn vcn nq1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqg1  nq1 nq1 nq2 vss npn13G2 Nx=8 selft=0
 xqg2  nq2 nq2 vss vss npn13G2 Nx=8 selft=0
-xpvgl vcnl vbp vcp vdd psource units=2
-xnvgl vcnl vcnl nq3 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpvgl vcnl vbp vcp vdd psource units=5
+xnvgl vcnl vcnl nq3 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqg3  nq3 nq3 vss vss npn13G2 Nx=8 selft=0
 
 * cascode gate decoupling against the mode switches
