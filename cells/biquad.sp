@@ -15,6 +15,6 @@ xgain c1 b1 d bpc hpc vss gain_cell
 xmir o1 oc1 o2 iin x2 d lpx op1 hpc lpc bpc ilp ibp ihp cmp stest px1d
 + pcmp test comp_en vcn vcnl vcp vcr vdd vss output_mirrors
 
-xcomp cmp comp_en scmp comp_out vdd vddd vss comparator
+xcomp cmp comp_en test scmp comp_out vdd vddd vss comparator
 
 .ends biquad

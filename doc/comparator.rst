@@ -4,52 +4,53 @@ Comparator
 1 Circuit
 ---------
 
-The comparator squares the bandpass copy in test mode. It is a continuous-time
-current comparator with hysteresis in cells/comparator.sp, built from sg13_hv
-devices on vdd and one sg13_lv inverter on vddd.
+The comparator squares the bandpass feed in test mode. It is a
+continuous-time current comparator with hysteresis and an input offset
+memory, in cells/comparator.sp. It is built from sg13_hv devices on vdd, one
+cap_cmim of 4 pF and one sg13_lv inverter on vddd.
 
-The input ``in`` is the common source of an NMOS and a PMOS follower. A replica
-stack (``xrq``, ``xrn``, ``xrp``, ``xrgd``) sets their gates so that each
-carries IB/4 at rest and ``in`` sits at the replica level ``mid``. The signal
-current splits between the two followers in class AB, so ``in`` moves by about
-40 mV at 0.7 IB. Their source conductance of IB/(2 UT) puts the pole of ``in``
-with the 50 fF feed near 20 ns.
+The input ``in`` is the common source of an NMOS and a PMOS follower, biased
+at IB/2 each by a replica stack that also sets the rest level ``mid`` of the
+pin. The signal current splits between the two followers in class AB.
+Cascoded mirrors copy both follower currents eight times into ``sum``, which
+two small followers hold near ``ref`` with IB/20 each. An NMOS pair with a
+4 IB tail compares ``sum`` with ``ref``, and its diode loads are copied twice
+onto ``decide``, which swings from rail to rail. An hv inverter on vddd shifts
+``decide_b`` to the vddd domain and an lv inverter drives ``out``.
 
-Cascoded mirrors copy both follower currents eight times into the node
-``sum``. Two small followers hold ``sum`` at ``ref``, the middle node of a
-second replica, with IB/20 each. This makes ``sum`` a transimpedance of about
-2 MOhm that compresses large inputs logarithmically. An NMOS pair with a 3 IB
-tail compares ``sum`` with ``ref``, and its diode loads are copied twice onto
-``decide``, which swings from rail to rail.
+The offset memory is a source-coupled pair whose output current I(xma) -
+I(xmb) is returned to ``in``. Its gates are ``mem`` and ``mem_ref``, and the
+hold capacitor sits between them. ``mem_ref`` is a follower of the input
+replica, stiff enough to take the charging current of the capacitor. An
+empty capacitor therefore means no correction, and only the error has to be
+acquired after ``en`` rises. The memory range is about +-IB at the pin.
 
-The hysteresis is a current of IB/13 that an NMOS switch, driven by
-``decide``, steers into ``sum`` while out is low. Half of it is drawn from
-``sum`` at all times, copied from a twin of the source. The gate charge of the
-switch kicks ``sum`` towards the new state at each edge.
+While ``test`` is low, a copy of each side of the decision pair, a quarter of
+its load, drives the net current I1/4 - I2/4 through the switch ``xaw`` onto
+``mem``. This loop settles when the decision pair is balanced, so the DC of
+the feed and the offset of the whole front end are both cancelled. A rising
+``test`` opens ``xaw`` near 0.7 V, and the dummy ``xad`` then takes back the
+charge that ``xaw`` leaves on ``mem``. The correction is held for the rest of
+the test mode.
 
-An hv NAND of ``en`` and ``decide_b`` runs from vddd and acts as the level
-shifter, and an lv inverter drives ``out``. When ``en`` is low, the bias pin
-is disconnected, every bias line is held off, ``decide`` is held high and
-``out`` is low. The NAND also holds ``out`` low while vdd is absent.
-
-A first version clamped ``sum`` with followers driven from the gain stage, in
-the manner of a Traff comparator. With a few nA in the conducting follower
-that loop rang into a limit cycle and ``out`` chattered on a slow ramp at the
-typical and slow corners, also with 1 fF of Miller compensation. The fixed
-followers close no loop around ``sum``. The two replicas must stay separate,
-since shared follower gates couple ``sum`` back into the input stage and
-bring the chatter back.
+The hysteresis is a current of IB/30 that switches steer into ``sum`` while
+``out`` is low and into a two-diode dump otherwise. Half of it is drawn from
+``sum`` at all times. The switches take the buffered ``decide_c``, so the
+hysteresis acts with the edge of ``out`` and the idle branch does not charge
+up and kick ``sum``. Both hysteresis paths are open during the null, which
+then settles on the middle of the two thresholds.
 
 2 Ports
 -------
 
-The subcircuit has the ports below.
+The subcircuit has the ports below, in this order.
 
 ========  ======================  ==============================================
 Port      Level                   Function
 ========  ======================  ==============================================
-in        1.13 V at tt            signal current, positive into the pin
+in        1.19 V at tt            signal current, positive into the pin
 en        0 or vdd                high enables the comparator
+test      0 or vdd                low nulls the input, high holds the correction
 bias      about vdd - 0.7 V       IB sunk by the bias bank from a PMOS diode
 out       0 or vddd               high while the input current flows into in
 vdd       2.5 V +-5%              analog supply
@@ -57,76 +58,99 @@ vddd      1.2 V +-10%             output stage supply
 vss       0 V                     ground and substrate
 ========  ======================  ==============================================
 
-3 Sizing
+3 Operation
+-----------
+
+The table below gives the state of the cell for each combination of the two
+control pins.
+
+======  ======  ===================================================
+en      test    State
+======  ======  ===================================================
+low     any     off, hold capacitor emptied, ``in`` pulled low, out low
+high    low     null running, ``decide`` held high, out low
+high    high    correction held, out follows the input
+======  ======  ===================================================
+
+The null must run with ``test`` low for the 18 us that the tester sequence
+gives after ``en`` rises. The nominal null settles in about 6 us, but it
+slews for large errors. In four of the 30 mismatch samples the held voltage
+still moved by 1 mV to 17 mV between 16 us and 19.9 us. A rising ``test`` takes the hold near 0.7 V,
+closes the hysteresis paths right after, and releases ``decide`` near 1.8 V,
+so every test mode starts with out low. Any step that the filter's own mode
+switches put on the feed must come after the hold, that is above 0.7 V of
+``test``, because the null loop follows the feed until ``xaw`` opens. The
+testbench uses a 1 us edge on ``test``.
+
+4 Sizing
 --------
 
 Every bias current is a multiple of the unit device (w=1u l=2u at IB/4)
-mirrored from the diode at ``bias``. The replica and input followers are ten
-fingers of 0.4 um, so that the load followers of ``sum`` are exact fingers of
-their own replica. The copy diodes are small (0.3 um by 0.6 um) to keep the
-copy nodes fast, and the cascode gate stacks repeat one diode and one cascode
-finger, which keeps the systematic offset near 0.001 IB. The output copies of
-the comparator are 2 um long for the same reason. The hysteresis devices are
-the longest in the cell (6.5 um) because they carry IB/13. Each device line
-in the netlist gives its reason. The junction areas are those of a single
-finger with 0.34 um of diffusion. Estimated wire loads of 0.5 fF to 5 fF sit
-on the signal nodes and bias lines, plus 2 fF and 1 fF for the wells on
-``in`` and ``sum``.
+mirrored from the diode at ``bias``. The memory pair is 0.5 um by 8 um, long
+enough that the null loop, with 4 pF, settles without ringing. The pair
+copies of the null are 0.6 um by 4.8 um, a quarter of the load, with enough
+area that their mismatch stays small against the gain of the front end.
+Their error is not cancelled, so it sets most of the residual offset. The
+hysteresis sources are the longest devices in the cell (15 um) because they
+carry IB/30. Each device line in the netlist gives its reason. Estimated wire
+loads of 0.5 fF to 5 fF sit on the signal nodes and bias lines, plus 2 fF and
+1 fF for the wells on ``in`` and ``sum`` and 40 fF for the bottom plate of
+the hold capacitor on ``mem_ref``.
 
-4 Measured figures
+5 Measured figures
 ------------------
 
-The table lists the figures of the testbenches, all on the schematic. The tt
-column is from benches/blocks/comparator.sp (27 C, vdd 2.5 V, vddd 1.2 V, IB
-162 nA), ss from benches/blocks/comparator_ss.sp (0 C, 2.375 V, 1.08 V,
-133 nA) and ff from benches/blocks/comparator_ff.sp (70 C, 2.625 V, 1.32 V,
-189 nA). The cell contains no kit resistor or capacitor, so the res and cap
-corners do not change it. Delays run from the zero crossing of the input
-current to ``out`` crossing vddd/2, with a 100 kHz sine.
+The testbench benches/comparator.sp feeds ``in`` as the filter does: an hv
+PMOS copy of 2 IB plus signal from a w=40u l=1u mirror line with a cascode,
+less a sink of 30 hv NMOS units of w=2u l=8u, switched in with ``en``. The
+PTAT bias is a current source into an NMOS line of the same units. ``en``
+rises at 2 us, ``test`` at 20 us with a 1 us edge. The offset and hysteresis
+come from a triangle of +-0.02 IB at 0.0016 IB/us in hold, referred to the
+signal of the lowpass state, and the delays from 0.1 IB and 0.7 IB rings at
+100 kHz, measured from the crossing of the pin current to ``out`` at vddd/2.
 
-==================================  ===============  =======  =======  =======
-Figure (schematic)                  Requirement      tt       ss       ff
-==================================  ===============  =======  =======  =======
-hysteresis, slow triangle (IB)      0.005 to 0.02    0.0072   0.0069   0.0073
-offset, slow triangle (IB)          none             0.0000   -0.0013  0.0010
-delay rise, 0.1 IB (ns)             300 at most      214      209      223
-delay fall, 0.1 IB (ns)             300 at most      205      239      182
-delay rise, 0.3 IB (ns)             reported         155      164      155
-delay fall, 0.3 IB (ns)             reported         142      162      131
-delay rise, 0.7 IB (ns)             reported         130      141      128
-delay fall, 0.7 IB (ns)             reported         115      131      108
-rise delay change, 0.1 to 0.7 (ns)  target below 150 84       69       95
-supply on, 0.1 IB (uA)              3 at most        1.91     1.53     2.28
-supply on, 0.7 IB (uA)              3 at most        2.17     1.76     2.57
-supply off, vdd (nA)                below 10         0.0006   0.0001   0.06
-supply off, vddd (nA)               below 10         0.09     0.005    3.5
-rest level of in (V)                0.8 to vdd-0.8   1.13     1.28     0.94
-swing of in at 0.7 IB (mV)          small            80       76       89
-lv terminal span (V)                1.32 at most     1.21     1.11     1.324
-delay after supply ramp (ns)        defined output   155      164      155
-first edge after en rises (ns)      defined output   1044     1436     1072
-==================================  ===============  =======  =======  =======
+The table lists the figures of ``signoff sim signoff/biquad.toml comparator``
+at each corner (``--samples 0``) and over 30 fixed-seed mismatch samples at
+tt (``--samples 30``). All come from the schematic.
 
-Supply current is the sum from vdd and vddd, averaged over one period. It
-includes IB at the bias pin. The delays after the supply ramp are those of
-the 0.3 IB rising edge 20 us after a 10 us ramp from 0 V, started without an
-operating point. The first edge after ``en`` is the start-up time with a
-0.3 IB sine that starts with ``en``. The figure ``hyst_clean_v`` of the
-testbenches is at least 0.54 V at every corner, so ``out`` made exactly one
-edge at each threshold of the slow triangle.
+==================================  ==========  =======  =========  ========
+Figure (schematic)                  Limit       tt       slow_cold  fast_hot
+==================================  ==========  =======  =========  ========
+offset, nominal (IB)                            -0.0005  -0.0004    -0.0007
+offset, mean +-3 sigma, 30 (IB)     +-0.01      -0.0083
+                                                to 0.0077
+hysteresis (IB)                     0.02        0.0046   0.0049     0.0044
+delay, 0.1 IB ring (us)             0.2         0.175    0.181      0.170
+delay change, 0.1 to 0.7 IB (us)                0.082    0.085      0.079
+feed DC nulled, nominal (IB)                    -0.023   -0.027     -0.018
+supply, 0.1 IB ring (uA)                        3.25     2.87       3.80
+supply off (nA)                                 0.04     0.001      1.9
+lv terminal span (V)                1.32        1.227    1.149      1.325
+==================================  ==========  =======  =========  ========
 
-5 Open items
+Over the 30 samples the offsets lie between -0.0043 IB and +0.0056 IB, the
+hysteresis between 0.0036 IB and 0.0067 IB, and the feed DC that the null
+removed between -0.16 IB and +0.08 IB. The slow triangle gave exactly one
+edge at each threshold in every run (``hyst_clean_v`` at least 0.54 V).
+
+6 Open items
 ------------
 
-The lv terminal span at ff is 1.324 V against 1.32 V. It comes from the gate
-of the NAND's PMOS, whose 2.6 V edge on ``decide_b`` kicks ``outb`` about
-4 mV outside the vddd rails for about a nanosecond. The static levels stay
-within the rails. This is a listed miss.
+The lv terminal span at fast_hot is 1.325 V against 1.32 V. The lv inverter's
+gate ``outb`` dips about 5 mV below vss for under a nanosecond when
+``decide_b`` falls, through the gate-drain capacitance of the hv level
+shifter. The static levels stay within the rails. This is a listed miss.
 
-The rest level of ``in`` is 0.94 V at ff, inside the 0.8 V limit but below
-the intended 1.0 V to 1.4 V. The rising delay changes by 69 ns to 95 ns
-between 0.1 IB and 0.7 IB. This meets the target of 150 ns, and about 50 ns of
-it comes from the hysteresis, which the input needs longer to cross at 0.1 IB.
+The delay changes by about 80 ns between the 0.1 IB and 0.7 IB rings, above
+the 50 ns that the test-mode timing budget allows. Half of it is the
+hysteresis, which a small ring takes longer to cross. A residual offset also
+skews the two edges of a small ring against each other (about 15 ns per
+0.001 IB at 0.1 IB), although it does not move the period.
 
-The offset figures are systematic only. No mismatch run, noise run or supply
-sequencing with vddd before vdd has been made.
+The null acquisition is slew-limited and has little margin against the
+18 us from ``en`` to ``test``. It has not been run at slow_cold with
+mismatch.
+
+The delay is held to its limit at the nominal point of each corner only. No
+noise run has been made, so the margin of the 0.0046 IB hysteresis against
+chatter from noise is not shown.
