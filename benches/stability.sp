@@ -1,4 +1,4 @@
-* stability bench: local loops at x of both integrators, damping path phase
+* stability bench: local loops at x, damping path and in-loop node phase
 
 .param ibset=162n bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 vload=1.2
 .include fixture.inc
@@ -14,17 +14,17 @@ vcompsrc ncomp 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach setting 162n 1.62u
+foreach setting 16.2n 162n 1.62u
   alterparam ibset = $setting
   reset
   alter isig ac = 1
   alter ix2 ac = 0
-  ac dec 50 1k 1g
-  wrdata stab1_$setting v(xdut.b1) v(xdut.c1) i(vldbp)
+  ac dec 50 100 1g
+  wrdata stab1_$setting v(xdut.b1) v(xdut.c1) i(vldbp) v(xdut.c2) v(xdut.xmir.m1a) v(xdut.xmir.m2) v(xdut.lpx) v(xdut.d)
   destroy all
   alter isig ac = 0
   alter ix2 ac = 1
-  ac dec 50 1k 1g
+  ac dec 50 100 1g
   wrdata stab2_$setting v(xdut.b2)
   destroy all
 end

@@ -34,7 +34,7 @@ def loop_margin(freq, response, center):
 
 
 margins = []
-for setting in ("162n", "1.62u"):
+for setting in ("16.2n", "162n", "1.62u"):
     first = read_wrdata(folder / f"stab1_{setting}")
     freq = first.scale
     bandpass = first.complex("i(vldbp)")
@@ -48,6 +48,17 @@ for setting in ("162n", "1.62u"):
     at = np.argmin(abs(freq - center))
     lag = np.angle(-bandpass[at] / first.complex("v(xdut.c1)")[at], deg=True)
     print(f"damping_phase_deg_{setting.replace('.', 'p')} = {lag:.3f}")
+
+    # Lag of each in-loop node behind the capacitor line that drives it, and
+    # the single pole it stands for, in multiples of the centre frequency.
+    # The mirror lines and the copy collectors swing against the line.
+    for node, line in (("xmir.m1a", "c1"), ("xmir.m2", "c2"), ("lpx", "c2"), ("d", "c1")):
+        ratio = -first.complex(f"v(xdut.{node})")[at] / first.complex(f"v(xdut.{line})")[at]
+        node_lag = -np.angle(ratio, deg=True)
+        label = f"{node.split('.')[-1]}_{setting.replace('.', 'p')}"
+        print(f"lag_deg_{label} = {node_lag:.3f}")
+        if node_lag > 0:
+            print(f"pole_over_f0_{label} = {1 / math.tan(math.radians(node_lag)):.1f}")
 if not margins:
     raise MeasureError("stability: no loop was measured")
 print(f"phase_margin_deg = {min(margins):.2f}")

@@ -15,6 +15,6 @@ xgain c1 b1 c2 d bpc hpc lpx vss gain_cell
 xmir o1 o2 iin x2 d lpx hpc bpc ilp ibp ihp cmp dnet tnet slp scf test
 + comp_en vcn vcnl vcp vcr vdd vss output_mirrors
 
-xcomp cmp comp_en scmp comp_out vdd vddd vss comparator
+xcomp cmp comp_en test scmp comp_out vdd vddd vss comparator
 
 .ends biquad
