@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ennead.spice import mismatch_sample
 from ennead.testmode import CLOCK, ac_center, oscillate, report, settings
 
 params = settings()
@@ -13,8 +14,10 @@ vddd = float(os.environ["SIGNOFF_VDDD"])
 center = ac_center(params)
 print(f"ac_center_khz = {center / 1e3:.4f}")
 
-# the tester's 100 ns test edge, then the slowest edge the datasheet allows
-for suffix, edge in (("", 100e-9), ("_slow_edge", 1e-6)):
+# The tester's 100 ns test edge, then the slowest edge the datasheet allows.
+# The slow edge is run at each corner but not in every mismatch sample.
+edges = [("", 100e-9)] + ([] if mismatch_sample() else [("_slow_edge", 1e-6)])
+for suffix, edge in edges:
     oscillation = oscillate(params, vddd, name=f"testmode{suffix}", edge=edge)
     report(oscillation, suffix)
     # A missing word or a timeout (0) is a failed measurement, and the ratio

@@ -9,18 +9,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.testmode import ac_center, oscillate, settings
 from ennead.trim import TrimRejected, trim_code
 
-# counted over AC frequency at tt on the schematic, from the testmode bench
-COUNT_TO_AC = 0.973
+# counted over AC frequency at tt on the extracted core, count_ratio of the
+# testmode bench (signoff sim signoff/biquad.toml testmode --corner tt)
+COUNT_TO_AC = 1.006
 
-# the tester runs at 27 C and nominal supplies on this corner's process
+# the tester runs at 27 C and nominal supplies on this corner's process, with
+# its own 100 ns test edge and with the slowest edge the datasheet allows
 nominal = "\n".join([".temp 27", ".param vdd=2.5", ".param vddd=1.2"])
-oscillation = oscillate(settings(), 1.2, name="trim_count", extra=nominal)
-print(f"count = {oscillation.count if oscillation.count is not None else -1}")
-try:
-    code = trim_code(oscillation.count, COUNT_TO_AC)
-except TrimRejected as error:
-    sys.exit(f"trim: the part is rejected: {error}")
-print(f"code = {code}")
+for suffix, edge in (("", 100e-9), ("_slow_edge", 1e-6)):
+    oscillation = oscillate(settings(), 1.2, name=f"trim_count{suffix}", extra=nominal, edge=edge)
+    print(f"count{suffix} = {oscillation.count if oscillation.count is not None else -1}")
+    try:
+        code = trim_code(oscillation.count, COUNT_TO_AC)
+    except TrimRejected as error:
+        sys.exit(f"trim: the part is rejected with the {edge * 1e9:.0f} ns edge: {error}")
+    print(f"code{suffix} = {code}")
 
-center = ac_center(settings(code=code), name="trim_ac")
-print(f"bp_center_khz = {center / 1e3:.4f}")
+    center = ac_center(settings(code=code), name=f"trim_ac{suffix}")
+    print(f"bp_center_khz{suffix} = {center / 1e3:.4f}")

@@ -91,6 +91,12 @@ xqg3  nq3 nq3 vss vss npn13G2 Nx=8 selft=0
 xdcn vcn  vss cap_cmim w=15u l=15u
 xdcl vcnl vss cap_cmim w=15u l=15u
 
+* Stack node decoupling, 0.1 pF each. With only their junctions on these
+* nodes the test-mode transient stalled in the diode xqg1.
+xdq1 nq1 vss cap_cmim w=8u l=8u
+xdq2 nq2 vss cap_cmim w=8u l=8u
+xdq3 nq3 vss cap_cmim w=8u l=8u
+
 * stack wiring
 cwq1  nq1 vss 10f
 cwq2  nq2 vss 10f

@@ -88,6 +88,14 @@ xgdv dnet vcr test_d test_b vdd vss tgate
 xgtx tnet x1  test_d test_b vdd vss tgate
 xgtv tnet vcr test_b test_d vdd vss tgate
 cwdn dnet vss 10f
+
+* Damping lag. The two-integrator loop lags about 4.5 degrees at f0 in its
+* mirror line and copy cascodes, which pulls the bandpass peak down by k/4
+* of that lag while the test-mode oscillation keeps its frequency. A lag of
+* half the loop's in the damping path moves the peak back up by k/2 of it,
+* so the counted and AC centres agree. The pole of d then moves with IB, as
+* the loop's do.
+xcdl d vss cap_cmim w=26u l=26u
 cwtn tnet vss 5f
 
 * ---- comparator feed, off with comp_en low -----------------------------------

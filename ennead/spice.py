@@ -28,6 +28,12 @@ def signoff_files():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
+def mismatch_sample():
+    """Whether this sign-off run draws mismatch, read from its model header."""
+    header, _ = signoff_files()
+    return "_mismatch" in header.read_text()
+
+
 def run_folder():
     """Where a bench writes: the sign-off run folder, else the current one."""
     return Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -45,8 +45,13 @@ def settings(ibset=162e-9, code=16, vload=1.2):
     return f".param ibset={ibset:g} {bits} vload={vload}"
 
 
+# The test-mode transients stalled with "timestep too small" at one corner
+# or another until the truncation error tolerance was tightened.
+SOLVER = ".option trtol=1"
+
+
 def _circuit(params, extra):
-    return "\n".join([params, extra, project_text("benches/fixture.inc"),
+    return "\n".join([SOLVER, params, extra, project_text("benches/fixture.inc"),
                       _bias_scale(), include_files("cells/biquad.sp")])
 
 
