@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.netlist import flatten
-from ennead.spice import ROOT, include_files, project_text, run_deck, run_folder, signoff_files
+from ennead.spice import ROOT, include_files, project_text, run_deck, signoff_files
 from ennead.testmode import settings
 
 TOP = "xdut vdd vddd 0 ibias iin ilp ibp ihp trim4 trim3 trim2 trim1 trim0 test comp_en comp_out biquad"
@@ -29,40 +29,27 @@ if not npns:
 worst_vce, worst_lv = (-1.0, ""), (0.0, "none")
 
 
-def settled_levels(name, test):
-    """Node voltages of one setting, from an operating point in normal mode.
+def levels(name, ibset, vload, test):
+    """Node voltages of one setting from an operating point.
 
-    Test mode is reached as the tester reaches it: the operating point is
-    taken with the comparator off, whose hysteresis otherwise leaves the
-    solver two states to choose from, then comp_en and test rise and the
-    last point of a 40 us transient is read.
+    Test mode is taken with the comparator off. With it on, its hysteresis
+    leaves the solver two states to choose from, and its state touches no
+    npn13G2. The lv devices of its output stage are covered by the
+    comparator bench.
     """
-    control = ["op", "print all"]
-    sources = ["vtestsrc ntest 0 0", "vcompsrc ncomp 0 0"]
-    if test:
-        control = ["tran 0.5u 40u", "set wr_vecnames", f"wrdata {name}.txt all"]
-        sources = ["vtestsrc ntest 0 pwl(0 0 5u 0 5.1u {vdd})",
-                   "vcompsrc ncomp 0 pwl(0 0 1u 0 1.1u {vdd})"]
     body = "\n".join([
         settings(ibset, vload=vload), project_text("benches/fixture.inc"),
-        include_files("cells/biquad.sp"), "isig 0 iin dc 0", *sources,
-        ".control", "set num_threads=1", *control, ".endc"])
-    log = run_deck(name, body)
-    if not test:
-        return {node: float(value) for node, value in VALUE.findall(log)}
-    lines = (run_folder() / f"{name}.txt").read_text().split("\n")
-    names, last = lines[0].split(), lines[-2].split() if not lines[-1].strip() else lines[-1].split()
-    if len(names) != len(last):
-        raise ValueError(f"{name}: {len(names)} names against {len(last)} values")
-    return {node: float(value) for node, value in zip(names, last) if node != "time"}
+        include_files("cells/biquad.sp"), "isig 0 iin dc 0",
+        f"vtestsrc ntest 0 {test * vdd}", "vcompsrc ncomp 0 0",
+        ".control", "set num_threads=1", "op", "print all", ".endc"])
+    return {node: float(value) for node, value in VALUE.findall(run_deck(name, body))}
 
 
-# the comparator is on in test mode, as the tester uses it
 for mode, test in (("normal", 0), ("test", 1)):
     for ibset in (16.2e-9, 162e-9, 1.62e-6):
         for vload in (0.8, vdd - 0.8):
             name = f"vce_{mode}_{ibset * 1e9:.0f}na_{vload:.2f}v"
-            volts = settled_levels(name, test)
+            volts = levels(name, ibset, vload, test)
             volts["0"] = 0.0
 
             def level(node):

@@ -11,8 +11,10 @@ currents at ``ilp``, ``ibp`` and ``ihp`` at once. The bandpass centre follows
 the PTAT bias current at ``ibias`` from 10 kHz to 1 MHz. A 5-bit trim,
 taken once through the test mode, sets the centre of each part.
 
-All figures in this datasheet are from the schematic (no block is drawn yet)
-and name the sign-off bench that made them.
+The integrators and the gain cell are drawn. Figures marked "extracted"
+come from runs in which these two cells are the extracted layout and the
+bias bank, mirrors and comparator are the schematic. Each figure names the
+bench that made it.
 
 2. Pins
 =======
@@ -45,28 +47,36 @@ in the vdd domain.
      - PTAT current sunk from an internal PMOS diode, 162 nA for 100 kHz at 27 C
    * - iin
      - input
-     - about 2 Vbe (1.05 V at 27 C)
+     - about 2 Vbe (1.04 V at 27 C)
      - signal current, no DC, up to 0.5 IB peak
-   * - ilp, ibp, ihp
+   * - ilp
      - output
      - 0.8 V to vdd - 0.8 V
-     - signal currents, no DC, cascoded; each sinks the filtered signal
+     - lowpass current, no DC, cascoded; sources the filtered signal
+   * - ibp, ihp
+     - output
+     - 0.8 V to vdd - 0.8 V
+     - bandpass and highpass currents, no DC, cascoded; each sinks the
+       filtered signal
    * - trim4..trim0
      - input
      - vdd logic
      - trim code, 16 nominal; factor 0.76 + 0.015 code
    * - test
      - input
-     - vdd logic
+     - vdd logic, edge 1 us or faster
      - high selects the oscillating test mode
    * - comp_en
      - input
      - vdd logic
-     - high powers the comparator and its bandpass feed
+     - high powers the comparator and its feed
    * - comp_out
      - output
      - vddd logic
-     - squared bandpass current for the frequency counter
+     - squared lowpass state for the frequency counter
+
+Note that ``ilp`` has the opposite polarity to ``ibp`` and ``ihp``: a notch
+is formed as the lowpass current minus the highpass current.
 
 3. Circuit
 ==========
@@ -75,14 +85,25 @@ Each integrator is a translinear type-B cell. Q1 takes the summed input at
 node x, Q2 follows x onto the base line b of Q1, Q3 follows x onto the
 capacitor node c, and Q4 turns the capacitor voltage into the output
 current. A PMOS mirror returns Q4's current to x, which makes the cell
-lossless with w = I3 / (C nf VT), I3 being the bias of Q3. Q1 and Q4 carry
-2 IB, Q2 carries 8/3 IB in 64 units and Q3 4/3 IB in 32 units, so the loop
-ratio A3 A4 / (A1 A2) of 1/2 balances I2 against I3.
+lossless. Q1 and Q4 carry 2 IB in 64 units each. Q3 carries 1.2 IB in 64
+units and Q2 0.6 IB in 32 units, so the followers run at equal density and
+the base currents of the capacitor line, which carries twice the unit area
+of the base line, cancel against those of the base line. A 0.2 pF plate
+from x to b keeps the local loop at x from peaking.
 
-The damping is a copy of Q4 in integrator 1 with 101 units against 64,
-sunk directly from x1, so no mirror sits in the damping path. In test mode it
-is parked on vcr and a positive copy of the bandpass state at 1/20 is
-switched onto x1. Every switched current is steered, never cut.
+The damping is a copy of Q4 in integrator 1 with 90 units against 64
+(k = 1.406), sunk from x1 through a cascode, so no mirror sits in the
+damping path. The bandpass pin copy has the same area. The transfer into
+integrator 2 and the highpass balance are further copies on the feedback
+mirror line of integrator 1, and the lowpass pin and the comparator feed
+are copies on the line of integrator 2. All in-loop MOS devices run in weak
+or moderate inversion up to the 1 MHz setting.
+
+In test mode a copy of the bandpass state at 1/15 replaces the damping. The
+damping copy and its balance meet at one node, as do the test branch and
+its sink, and only their net current, near zero at rest, is steered between
+x1 and the collector rail vcr. A mode change therefore moves little charge
+onto x1 whatever the edge of ``test``.
 
 The blocks and their files are listed below.
 
@@ -98,16 +119,18 @@ The blocks and their files are listed below.
        and source, cascode gates, collector rail vcr
    * - integrator
      - ``cells/integrator.sp``
-     - Q1 to Q4 as rows of Nx = 1 units, Q4 copies, 10 pF in four cap_cmim
+     - Q1 to Q4 as rows of Nx = 1 units, 10 pF in four cap_cmim, x to b
+       plate; drawn
    * - gain_cell
      - ``cells/gain_cell.sp``
-     - damping copy, bandpass pin copy and highpass copy of Q1
+     - damping copy, bandpass pin copy, highpass copy of Q1, lowpass
+       feedback copy, c2 balance plate; drawn
    * - output_mirrors
      - ``cells/output_mirrors.sp``
      - feedback mirrors, mode switches, test branch, pin cascodes
    * - comparator
      - ``cells/comparator.sp``
-     - hysteretic current comparator with enable
+     - hysteretic current comparator with enable and offset memory
    * - biquad
      - ``cells/biquad.sp``
      - top level
@@ -115,20 +138,22 @@ The blocks and their files are listed below.
 4. Test mode and trim
 =====================
 
-The tester sets code 16 and enables the comparator. It then raises test,
-kicks iin with 0.1 IB for 1 us and starts the counter, all within one
-period. The counter counts its 10 MHz clock over the eight periods that follow
-the first comparator edge after start and shifts out the count N. A count
-outside 602 to 986 rejects the part. Otherwise the code is
-round((N r / 800 - 0.76) / 0.015), with r = 0.973, the counted-over-AC ratio
-of the ``testmode`` bench at tt on the schematic. The trim is taken once at
-27 C and nominal supply.
+The tester sets code 16 and raises comp_en, which nulls the comparator's
+input offset, feed included, while test is low. It then raises test (edge
+1 us or faster), which holds the null, kicks iin with 0.1 IB for 1 us and
+starts the counter within one period. The counter counts its 10 MHz clock
+over the eight periods that follow the first comparator edge after start
+and shifts out the count N. A count outside 602 to 986 rejects the part.
+Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 1.006,
+the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
+core. The trim is taken once at 27 C and nominal supply.
 
 5. Characteristics
 ==================
 
-The figures below are from the sign-off run given in the README, on the
-schematic, worst over tt, slow_cold and fast_hot unless a corner is named.
+The figures below are from the sign-off run named in the README, with the
+integrator and the gain cell extracted and the other blocks as schematic,
+worst over tt, slow_cold and fast_hot unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -138,59 +163,83 @@ schematic, worst over tt, slow_cold and fast_hot unless a corner is named.
      - Limit
      - Bench
    * - Passband gain farthest from 0 dB (LP 10 kHz, BP 100 kHz, HP 1 MHz)
-     - -0.90 dB at tt, -1.04 dB at slow_cold
+     - -0.15 dB at tt, +0.83 dB at fast_hot
      - -1 to 1 dB
      - function
    * - Bandpass centre, code 16
-     - 95.7 to 114.1 kHz
+     - 95.9 to 113.0 kHz
      - 80 to 120 kHz
      - ac
-   * - Bandpass centre after trim
-     - 99.7 kHz at tt, 99.8 kHz at slow_cold
+   * - Bandpass centre after trim (100 ns and 1 us test edge)
+     - 99.6 to 100.6 kHz
      - 97 to 103 kHz
      - trim
+   * - Centre over the IB line, 10 kHz to 1 MHz
+     - 0.949 to 0.967
+     - 0.9 to 1.1
+     - tuning
    * - Lowpass Q
-     - 0.717 to 0.735; over 30 seeds 0.69 to 0.75
+     - 0.691 to 0.711; over 30 seeds 0.658 to 0.766
      - 0.636 to 0.778
      - ac
+   * - Lowpass Q read at the bandpass centre over the phase reading
+     - 1.009 to 1.025
+     - (2 % aimed at)
+     - ac
+   * - Loss of integrator 1 and 2
+     - at most 0.023 % and 0.100 %
+     - (0.3 % aimed at)
+     - ac
    * - Lowpass THD, 20 kHz, 0.5 IB
-     - 0.29 %
+     - 0.40 %
      - 1 %
      - thd
    * - Largest npn13G2 VCE at 2.625 V
-     - 1.18 V at tt
+     - 1.34 V at slow_cold
      - 1.5 V
      - vce
    * - Test-mode start after the kick
-     - 0.54 periods at tt
+     - 0.96 to 1.10 periods
      - 20 periods
      - testmode
-   * - Counted over AC frequency
-     - 0.973 at tt
+   * - Counted over AC frequency (100 ns and 1 us test edge)
+     - 1.004 to 1.010
      - 0.97 to 1.03
      - testmode
    * - Power, comparator off
-     - 15.8 uW at tt
+     - 12.7 uW at tt
      - 18 uW
      - power
    * - Local loop phase margin
-     - 48 degrees (from closed-loop peaking)
+     - 51.8 degrees (from closed-loop peaking)
      - 45 degrees
      - stability
-   * - Start-up to settled outputs
-     - 49 us at slow_cold
+   * - Start-up to settled outputs, 10 us ramp
+     - 41.5 us at slow_cold
      - 100 us
      - startup
-   * - Centre over the IB line, 10 kHz to 1 MHz
-     - 0.58 to 0.60
-     - 0.9 to 1.1
-     - tuning
+   * - Comparator offset after the null, 30 seeds (schematic)
+     - -0.0081 to +0.0076 IB (mean +-3 sigma)
+     - 0.01 IB
+     - comparator
 
-The tuning compresses above the 200 kHz setting, and several corners of the
-test-mode, trim and vce benches do not yet simulate to the end. These rows
-are open and listed in ``signoff/pending``.
+Over 30 mismatch seeds, half of the parts do not grow in test mode, because
+the random loss of the integrators is as large as the test damping (design
+note 18). The highpass response peaks by about 2 dB near 8 f0. The
+centre at the 1 kHz setting reads 1.12 to 1.14 of the IB line (stretch
+row).
 
-6. Plots
+6. Layout
+=========
+
+The integrator and the gain cell are drawn by ``layout/core.py`` and signed
+alone in ``signoff/core.toml`` (zero DRC errors, LVS match, capacitance
+extraction). Their floorplan and extracted figures are in
+``doc/layout.rst``.
+
+.. image:: plots/core_layout.png
+
+7. Plots
 ========
 
 The plots are made by ``doc/plots.py`` from the tt runs of a sign-off run.

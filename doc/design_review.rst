@@ -8,8 +8,7 @@ ennead-biquad: design review record
 The plan was reviewed before design by reading and hand calculation, and the
 faults below were found. Each is kept here with its failing case, its
 severity, the fix taken into the plan or the circuit, and the run that covers
-it. Figures are from the schematic at tt unless a corner is named; the runs are
-the sign-off benches of ``signoff/biquad.toml``.
+it. The runs are the sign-off benches of ``signoff/biquad.toml``.
 
 .. list-table:: Faults found in the plan
    :header-rows: 1
@@ -27,44 +26,43 @@ the sign-off benches of ``signoff/biquad.toml``.
      - serious
      - Every matched device is a row of separately drawn Nx = 1 units: 64
        for Q1, Q2 and Q4, 32 for Q3, 96 for the damping copy.
-     - ``ac`` bench, row lp_q_mismatch over 30 seeds: sigma(Q) 0.015, all
-       30 inside. Met.
+     - ``ac`` bench, row lp_q_mismatch over 30 seeds; its figures are in
+       the README's results table.
    * - F2
      - Systematic integrator loss adds to k in normal mode and to the
        negative damping in test mode, so the loop may not grow.
      - serious
-     - Loss from base currents is about 0.02 and is outweighed by the loop's
-       excess phase; both are measured and the test branch is sized with
-       them (1/20 instead of 1/15).
-     - ``testmode`` bench: growth 1.29 a period at tt. Over 30 mismatch
-       seeds (rows osc_start_mismatch and count_vs_ac_mismatch of the
-       project's configuration) 13 of 29 seeds do not grow by 1.5 over
-       seven periods. Open, on the pending list.
+     - The base currents cancel by construction: the followers run at equal
+       density and each capacitor line carries twice the unit area of its
+       base line, the Q2 to Q3 area ratio. The Q4 collectors sit at the
+       level of x. The test branch is 1/15.
+     - ``ac`` bench prints each integrator's loss: at most 0.15 % at all
+       three corners on the extracted core. The random loss is the open
+       part (review entry L6 below).
    * - F3
      - Counting through class-A limiting reads several percent slow.
      - serious
      - Q1 and Q4 carry 2 IB, so limiting starts near 1.4 IB of V; a
-       1 us kick of 0.1 IB starts a ring near 0.08 IB and the count ends
-       before limiting.
-     - ``testmode`` prints every counted period and the bandpass peak in it;
-       count_vs_ac 0.973 at tt, at the limit. Open at fast_hot, where the
-       transient stalls the solver.
+       1 us kick of 0.1 IB starts a ring near 0.13 IB at the bandpass pin
+       and the count ends near 0.7 IB, before limiting.
+     - ``testmode`` prints every counted period and the bandpass peak in
+       it; count_vs_ac in the README's results table.
    * - F4
      - Lag in the damping path or in-loop mirrors moves f0, the count and
        THD.
      - serious
      - The damping path is an npn copy on node c of integrator 1 with no
-       mirror. The mirror feeding integrator 2 uses small devices.
-     - ``stability`` prints the damping path phase (-1.2 degrees at f0,
-       tt); lp_thd 0.25 %. Met at tt.
+       mirror. The in-loop mirrors run in weak or moderate inversion.
+     - ``stability`` prints the damping path phase and the lag of every
+       in-loop node at three settings (design note 13); lp_thd met.
    * - F5
      - The trim cannot reach an 80 kHz part and the trimmed budget did not
        close.
      - serious
-     - The untrimmed centre is set near 104 kHz at tt; a count-to-AC ratio
-       r = 0.973 from the tt schematic removes the systematic offset.
-     - ``trim`` bench, bp_center_trimmed 99.7 kHz at tt and 99.8 kHz at
-       slow_cold. Open at fast_hot, where the transient stalls the solver.
+     - A count-to-AC ratio r = 1.006, from the testmode bench at tt with
+       the extracted core, removes the systematic offset.
+     - ``trim`` bench at every corner (README); the runs with the untrimmed
+       centre at 82 and 120 kHz are recorded in doc/f5-trim.rst.
    * - F6
      - A missing, saturated or glitched count became a valid trim.
      - serious
@@ -75,8 +73,9 @@ the sign-off benches of ``signoff/biquad.toml``.
      - lv cascodes exceed 1.32 V at fast_hot.
      - minor
      - The filter uses hv devices only; lv devices are confined to the
-       comparator's vddd output stage.
-     - ``vce`` prints lv_max_v at vdd = 2.625 V.
+       comparator's vddd output stage, whose static span is vddd.
+     - ``vce`` prints lv_max_v at vdd = 2.625 V: 1.32 V at fast_hot. The
+       comparator bench sees 1.325 V for under 1 ns at an edge (pending).
    * - F8
      - A model of w1, w2 and k alone cannot agree within 2 %.
      - serious
@@ -85,8 +84,8 @@ the sign-off benches of ``signoff/biquad.toml``.
    * - F9
      - Budget corrections for power, noise, VCE and run time.
      - minor
-     - Power 15.8 uW at tt with Q1 and Q4 at 2 IB; VCE 1.18 V at 2.625 V
-       at tt.
+     - Power and VCE rows in the README's results table; run times there
+       too.
      - ``power`` and ``vce`` benches; run times in the README.
 
 2. Second review of the plan
@@ -105,20 +104,19 @@ the sign-off benches of ``signoff/biquad.toml``.
        oscillation.
      - The testmode and trim benches enable the comparator at 2 us, raise
        test at 20 us, kick at 21 us and start the counter at 23 us, so all
-       three steps fall inside one period. The counter is not started before
-       test, because raising test steps the loop and gives one comparator
-       edge of its own.
+       three steps fall inside one period.
      - Fixed in the benches.
    * - 2
      - Random integrator loss is comparable to the test-mode damping.
      - Rows osc_start_mismatch and count_vs_ac_mismatch run testmode over
-       30 seeds: 13 of 29 do not start clearly. Larger loop arrays or an
-       adjustable test branch are the next step.
-     - Still open, listed.
+       30 seeds and print each seed's growth and net damping.
+     - Open, review entry L6.
    * - 3
      - No bench simulates the extracted core.
-     - The core is not drawn yet.
-     - Not built, on the pending list.
+     - The integrator and gain cell are drawn; ac, trim, testmode and every
+       other bench of ``signoff/biquad.toml`` simulate their extracted
+       netlists.
+     - Fixed.
    * - 4
      - osc_start passes on a ring that decays.
      - The testmode bench reports a start only if the bandpass envelope grew
@@ -129,3 +127,86 @@ the sign-off benches of ``signoff/biquad.toml``.
      - The mirrors are diode-connected with the diode at the cascode drain;
        no follower loop exists in this circuit.
      - Not applicable to this circuit.
+
+3. Review of the first landing
+==============================
+
+The first landing was reviewed as a design review. Its entries, the
+repairs and the runs that show them are below. The figures are from runs
+with the extracted core at tt, slow_cold and fast_hot, named in the design
+notes and the README.
+
+.. list-table:: Entries of the review of the first landing
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Repair
+     - Run, state
+   * - L1
+     - In-loop MOS devices in strong inversion: the centre compressed to
+       0.58 of the IB line at 1 MHz, and slow_cold ran out of headroom.
+     - serious
+     - 40u/1u mirrors and 20u/1u cascodes in weak or moderate inversion;
+       the transfer into integrator 2 taken from the feedback line; damping
+       and bandpass pin copies both 90 units (design note 13).
+     - ``tuning``: worst ratio 0.94 at every corner, lowpass Q printed at
+       each setting. The mirror poles sit near 20 f0, not the plan's 60 f0
+       (note 13). Met.
+   * - L2
+     - The lowpass Q depended on the method of reading it.
+     - serious
+     - Follows from L1 and the c2 balance plate (design note 14).
+     - ``ac`` prints lp_q, lp_q_at_center and their ratio: 1.01 to 1.025
+       over the corners, so fast_hot is 0.5 % past the 2 % aim. Open.
+   * - L3
+     - Comparator offset as large as the test-mode ring.
+     - serious
+     - Offset and feed DC nulled while test is low and held while it is high
+       (design note 12).
+     - ``comparator`` bench rows: offset over 30 seeds within +-0.0083 IB
+       (schematic, tt). Met at tt; the null is not run with mismatch at the
+       other corners.
+   * - L4
+     - Systematic integrator loss of about 1.5 %.
+     - serious
+     - Base-current balance and equal Q1 and Q4 collector voltages (design
+       note 14).
+     - ``ac`` prints both losses: at most 0.15 % at every corner. Met.
+   * - L5
+     - Operating points that did not converge.
+     - serious
+     - Cascode-gate stacks at IB with decoupled nodes, 1 TOhm solver shunt,
+       test-mode vce from a settled transient (design note 17).
+     - Every row printed at every corner in the sign-off run of the README;
+       ``startup`` runs 10 us, 0.1 us and 200 us supply ramps.
+   * - L6
+     - Test-mode damping spread over mismatch.
+     - serious
+     - Not repaired. The random loss of one integrator has a sigma near
+       3.5 % (ac bench over 30 seeds), set by four npn arrays of 64 units
+       and a mirror pair, against a test damping of -0.067. An
+       amplitude-controlled test branch is the route left (design note 18).
+     - ``testmode`` over 30 seeds prints growth and net damping;
+       osc_start_mismatch on the pending list.
+   * - L7
+     - Entering test mode dumped charge onto x1.
+     - serious
+     - Only the net current of the damping copy and its balance, and of the
+       test branch and its sink, is steered between x1 and vcr, by gates
+       that switch at one threshold.
+     - ``testmode`` and ``trim`` run a 100 ns and a 1 us test edge at every
+       corner; the datasheet allows 1 us.
+   * - L8
+     - Bandpass dynamic range near 38 dB against the 50 dB stretch row.
+     - stretch
+     - Belongs to the model work that follows.
+     - Open, listed.
+   * - minor
+     - Comparator feed on with comp_en low; bandpass pin copy unequal to
+       the damping copy.
+     - minor
+     - The feed is cut with comp_en; both copies are 90 units.
+     - ``power``; ``function``.

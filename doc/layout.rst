@@ -23,7 +23,9 @@ The spine of x is placed next to the array, and in the gain cell the spines
 of d and lpx are, because both join x1 in the filter. In the integrator the
 four 2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
-and their bottom plates are joined on Metal5 and taken to the vss spine.
+and their bottom plates are joined on Metal5 and taken to the vss spine. A
+0.2 pF plate from x to b sits below the block, and the gain cell carries a
+0.39 pF plate on c2 left of its spines.
 ``doc/plots/core_layout.png`` shows both cells (``make layout_plot``).
 
 .. image:: plots/core_layout.png
@@ -46,12 +48,12 @@ on vss.
    * - integrator
      - 222.6 x 118.8
      - 26,434
-     - 224 npn13G2 Nx = 1, 4 cap_cmim
+     - 224 npn13G2 Nx = 1, 5 cap_cmim
      - 64 Nx = 1
    * - gain_cell
-     - 139.0 x 125.9
-     - 17,496
-     - 156 npn13G2 Nx = 1, 38 npn13G2 Nx = 4
+     - 161.2 x 125.9
+     - 20,290
+     - 156 npn13G2 Nx = 1, 38 npn13G2 Nx = 4, 1 cap_cmim
      - 42 Nx = 1, 22 Nx = 4
 
 The ports are labelled on the spines with the names below.
@@ -125,9 +127,11 @@ The gain cell has an Nx = 1 block over an Nx = 4 block. D is the damping copy
 --------------
 
 The figures of this section are from the extracted layout, made by
-``signoff run signoff/core.toml`` (signoff 1.6c) on commit aad676e, unless
-the schematic is named. That run signed both cells off (SIGNOFF PASS) in
-17 s of wall time.
+``signoff run signoff/core.toml`` on the tree of this landing, unless the
+schematic is named. That run signed both cells off (SIGNOFF PASS) in under
+half a minute. The per-net table below is from the first drawing, before
+the x to b plate of the integrator and the c2 balance plate of the gain
+cell were added.
 
 The checks gave the results below.
 
@@ -141,16 +145,17 @@ The checks gave the results below.
      - 0 errors
      - 0 errors
    * - LVS, Magic and netgen, shorted dummies dropped
-     - 228 devices and 6 ports match
-     - 194 devices and 8 ports match
+     - devices and 6 ports match
+     - devices and 8 ports match
    * - extracted wiring, capacitance only
-     - 545 fF
-     - 633 fF
+     - 564 fF
+     - 638 fF
 
 The extraction gives each net the wiring capacitance below, to all other
 nets together. The schematic carried the estimates in the last column until
-the layout replaced them. Note that d and lpx join x1 in the filter, so the
-core puts 365 fF of wiring on x1 against the 65 fF estimated.
+the layout replaced them. Note that x itself carries 171 fF against the
+30 fF estimated. The wiring of d and lpx sits on the sources of their NMOS
+cascodes, not on x1.
 
 .. list-table::
    :header-rows: 1

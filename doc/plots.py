@@ -29,7 +29,7 @@ def response():
     axis.set_ylim(-40, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Pin currents over iin, 100 kHz setting, tt, schematic")
+    axis.set_title("Pin currents over iin, 100 kHz setting, tt, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -38,8 +38,7 @@ def response():
 
 def tuning():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    # slow_cold is left out while its tuning run does not converge
-    for corner in ("tt", "fast_hot"):
+    for corner in ("tt", "slow_cold", "fast_hot"):
         settings, centers = [], []
         for path in sorted((RUNS / f"tuning/{corner}").glob("tuning_*")):
             text = path.name.removeprefix("tuning_")
@@ -54,7 +53,7 @@ def tuning():
     axis.loglog(line, line * 100 / 162, "k:", label="IB-proportional")
     axis.set_xlabel("IB at 27 C (nA)")
     axis.set_ylabel("bandpass centre (kHz)")
-    axis.set_title("Tuning, schematic")
+    axis.set_title("Tuning, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -67,7 +66,7 @@ def test_mode():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     top.plot(time, table["i(vldbp)"] * 1e9, linewidth=0.8)
     top.set_ylabel("ibp (nA)")
-    top.set_title("Test mode at tt, schematic: kick at 21 us")
+    top.set_title("Test mode at tt, extracted core: kick at 21 us")
     bottom.plot(time, table["v(comp_out)"], linewidth=0.8)
     bottom.set_ylabel("comp_out (V)")
     bottom.set_xlabel("time (us)")

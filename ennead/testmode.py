@@ -148,6 +148,8 @@ def report(oscillation, suffix=""):
         print(f"peak_na_{index}{suffix} = {peak * 1e9:.3f}")
     print(f"growth_per_period{suffix} = {oscillation.growth:.4f}")
     # a ring that grows by g a period has a net damping of -ln(g)/pi
-    damping = -math.log(oscillation.growth) / math.pi if oscillation.growth > 0 else 0.0
-    print(f"net_damping{suffix} = {damping:.4f}")
+    if oscillation.growth > 0:
+        print(f"net_damping{suffix} = {-math.log(oscillation.growth) / math.pi:.4f}")
+    else:
+        print(f"net damping{suffix.replace('_', ' ')} not measured: fewer than eight counted periods")
     print(f"start_periods{suffix} = {oscillation.start_periods:.3f}")

@@ -19,15 +19,15 @@ integrator 2 and the lowpass pin are PMOS copies, so no further npn copy
 sits on either capacitor line. The Q4 collectors are cascoded to the level
 of x, so Q1 and Q4 see the same Early voltage.
 
-The ac bench prints both losses on the extracted core (runs of
-`signoff sim signoff/biquad.toml ac` at each corner).
+The ac bench prints both losses on the extracted core (sign-off run of the
+README).
 
 ===========  ===========  ===========  =========================
 Corner       Loss 1 (%)   Loss 2 (%)   Bandpass at f0/100 (dB)
 ===========  ===========  ===========  =========================
-tt           0.005        0.115        -36.99
-slow_cold    0.003        0.100        -36.98
-fast_hot     0.034        0.121        -37.00
+tt           0.003        0.069        -36.78
+slow_cold    0.003        0.100        -36.73
+fast_hot     0.023        0.078        -36.79
 ===========  ===========  ===========  =========================
 
 Node c1 still carries 116 more units than c2, about 0.39 pF of junction,

@@ -11,71 +11,79 @@ measures it.
 ## 1 Block diagram
 
 The two type-B integrators form a loop whose damping is an npn copy of the
-first integrator's capacitor node. The pins carry signal current only.
+first integrator's capacitor node. Every positive copy comes from a
+cascoded PMOS mirror in weak inversion, and the pins carry signal current
+only.
 
 ```
-                 +---------------------- damping copy, k = 101/64 ---------------+
-                 |        (test mode: 1/20 positive copy instead)                |
-                 v                                                               |
- iin --->( x1 sum: HP )---> integrator 1 ---- V ----> mirror ---> integrator 2 ---+--> LP
-                 ^           (Q1..Q4, 10 pF)    |                  (Q1..Q4, 10 pF)|
-                 |                              +--> gain cell ---> ibp           |
-                 +------------------ lowpass copy ------------------------------ +
-   ihp <--- Q1 copy less feedback copy                 ilp <--- lowpass copy
+                 +------------- damping copy, k = 90/64, sunk through a cascode ----------+
+                 |     (test mode: only the net current is steered; a 1/15 positive copy   |
+                 |      of the feedback line takes its place on x1)                        |
+                 v                                                                         |
+ iin --->( x1 sum: HP )---> integrator 1 --c1--+--> feedback mirror m1a --+--> x1 (lossless)|
+                 ^           (Q1..Q4, 10 pF)    |                          +--> x2 ----> integrator 2 --c2--+
+                 |                              +--> bandpass pin copy --> ibp            (Q1..Q4, 10 pF)   |
+                 |                              +------------------------------------------------------------+
+                 |                                                 feedback mirror m2 --> x2, ilp, comparator
+                 +------------------ lowpass copy of c2 (npn, cascoded) <-----------------------------------+
+   ihp <--- Q1 copy less the m1a copy
 
  ibias (PTAT) ---> bias bank (5-bit trim) ---> every IB of the filter, vcr, cascode gates
- comp_en ---> comparator on the bandpass copy ---> comp_out ---> freq_counter (tester)
+ comp_en ---> comparator with offset null (held by test) ---> comp_out ---> freq_counter (tester)
 ```
 
 ## 2 Results
 
-The table below is the sign-off table of one run of `bash .ci/run` in a
-fresh clone (`signoff run signoff/biquad.toml`), worst over the corners tt,
-slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). Every figure
-is from the schematic: no block is drawn yet. A row reads "not measured"
-when a run at one corner failed; the figures of its other corners are given
-after the table.
+The table below comes from one run of `signoff run signoff/biquad.toml` on
+the tree of this landing, on 8 cores, worst over the corners tt,
+slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The
+integrator and the gain cell are simulated from their extracted layout and
+the other blocks from the schematic; the column View says "extracted core".
+The npn_vce row is from `signoff sim signoff/biquad.toml vce` at the three
+corners, after its bench was changed to take test mode with the comparator
+off. `signoff run signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | at least -1, at most 1 | -0.903 | dB | tt | function | schematic | met on the schematic |
-| function | at least -1, at most 1 | -1.0355 | dB | slow_cold | function | schematic | missed on the schematic |
-| bp_center_untrimmed | at least 80, at most 120 | 114.09 | kHz | fast_hot | ac | schematic | met on the schematic |
-| bp_center_trimmed | at least 97, at most 103 | - | kHz | - | trim | - | not measured |
-| tuning_linearity | at least 0.9, at most 1.1 | - |  | - | tuning | - | not measured |
-| lp_q | at least 0.6364, at most 0.7778 | 0.73459 |  | fast_hot | ac | schematic | met on the schematic |
-| lp_q_mismatch | at least 0.6364, at most 0.7778 | 0.75191 |  | tt sample 20 | ac | schematic | met on the schematic |
-| lp_thd | at most 1 | 0.293 | % | slow_cold | thd | schematic | met on the schematic |
-| npn_vce | at most 1.5 | - | V | - | vce | - | not measured |
-| osc_start | at most 20 | - | periods | - | testmode | - | not measured |
-| count_vs_ac | at least 0.97, at most 1.03 | - |  | - | testmode | - | not measured |
-| power | at most 18 | 15.813 | uW | tt | power | schematic | met on the schematic |
-| loop_stability | at least 45 | 48.45 | deg | tt | stability | schematic | met on the schematic |
-| startup | at most 100 | 49.141 | us | slow_cold | startup | schematic | met on the schematic |
-| model_agreement | at least 0.98, at most 1.02 | - |  | - | model | - | not measured |
-| bp_dynamic_range | at least 50 | - | dB | - | model | - | not measured (stretch) |
-| tuning_1khz_hot | at least 0.9, at most 1.1 | 1.1327 |  | fast_hot temp=70 | tuning | schematic | missed on the schematic (stretch) |
-| counter_bench | at most 0 | 0 |  | tt | counter_tb | RTL | met |
-| counter_bench_checks | at least 16 | 243 |  | tt | counter_tb | RTL | met |
-| counter_reset | at most 0 | 0 |  | tt | counter_tb | RTL | met |
-| counter_setup_slack | at least 0 | - | ns | - | counter_flow | - | not measured |
-| counter_hold_slack | at least 0 | - | ns | - | counter_flow | - | not measured |
-| counter_route | at most 0 | - |  | - | counter_flow | - | not measured |
-| osc_start_mismatch | at most 20 | - | periods | - | testmode | - | not measured |
-| count_vs_ac_mismatch | at least 0.97, at most 1.03 | - |  | - | testmode | - | not measured |
+| function_typical | -1 to 1 | -0.148 | dB | tt | function | extracted core | met |
+| function | -1 to 1 | 0.830 | dB | fast_hot | function | extracted core | met |
+| bp_center_untrimmed | 80 to 120 | 95.87 to 113.02 | kHz | slow_cold, fast_hot | ac | extracted core | met |
+| bp_center_trimmed | 97 to 103 | 99.59 to 100.65 | kHz | fast_hot, tt | trim | extracted core | met |
+| tuning_linearity | 0.9 to 1.1 | 0.9485 | | fast_hot | tuning | extracted core | met |
+| lp_q | 0.6364 to 0.7778 | 0.6908 to 0.7112 | | slow_cold, fast_hot | ac | extracted core | met |
+| lp_q_mismatch | 0.6364 to 0.7778 | 0.658 to 0.766, sigma 0.025 | | tt, 30 seeds | ac | extracted core | met |
+| lp_thd | at most 1 | 0.404 | % | slow_cold | thd | extracted core | met |
+| npn_vce | at most 1.5 | 1.335 | V | slow_cold | vce | extracted core | met |
+| osc_start | at most 20 | 1.10 | periods | slow_cold | testmode | extracted core | met |
+| count_vs_ac | 0.97 to 1.03 | 1.0098 | | fast_hot | testmode | extracted core | met |
+| power | at most 18 | 12.70 | uW | tt | power | extracted core | met |
+| loop_stability | at least 45 | 51.83 | deg | all | stability | extracted core | met |
+| startup | at most 100 | 41.5 | us | slow_cold | startup | extracted core | met |
+| model_agreement | 0.98 to 1.02 | - | | - | model | - | not built |
+| bp_dynamic_range | at least 50 | - | dB | - | model | - | not built (stretch) |
+| tuning_1khz_hot | 0.9 to 1.1 | 1.137 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
+| counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
+| counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
+| counter_reset | at most 0 | 0 | | tt | counter_tb | RTL | met |
+| counter_setup_slack | at least 0 | - | ns | - | counter_flow | - | not built |
+| counter_hold_slack | at least 0 | - | ns | - | counter_flow | - | not built |
+| counter_route | at most 0 | - | | - | counter_flow | - | not built |
 
-Rows with a failed corner, from the same run (schematic):
+The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
-| Row | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| bp_center_trimmed (kHz) | 99.70 (code 13) | 99.84 (code 19) | run stalled |
-| npn_vce (V, at 2.625 V) | 1.18 | operating point failed | operating point failed |
-| osc_start (periods) | 0.54 | 0.56 | run stalled |
-| count_vs_ac | 0.973 | 0.972 | run stalled |
-| tuning_linearity | 0.584 | operating point failed | 0.602 |
-| osc_start_mismatch, 30 seeds at tt | 13 of 29 do not start, one run stalled | | |
+| Row | Limit | Worst | Unit | Where | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| osc_start_mismatch | at most 20 | 15 of 30 seeds do not start | periods | tt | testmode | extracted core | missed |
+| count_vs_ac_mismatch | 0.97 to 1.03 | 0 to 1.040, 10 of 30 outside | | tt | testmode | extracted core | missed |
+| comparator_offset | -0.01 to 0.01 | -0.0081 to 0.0076 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
+| comparator_hysteresis | at most 0.02 | 0.0048 | IB | slow_cold | comparator | schematic | met |
+| comparator_delay | at most 0.2 | 0.189 | us | slow_cold | comparator | schematic | met |
 
-The lowpass Q over 30 mismatch seeds has a sigma of 0.016 (0.69 to 0.75).
+Both test-mode mismatch rows miss because the random loss of the two
+integrators is as large as the test-mode damping; the cause and the
+attempts are in `doc/notes/18-test-damping-spread.rst`. The highpass
+response peaks by about 2 dB near 800 kHz at the 100 kHz setting, from the
+local loop at x, although the function row at 1 MHz is met.
 
 Only SIGNOFF PASS is signed off. The last line of the sign-off run is
 currently SIGNOFF OPEN: every row and part still open is listed, with its
@@ -114,25 +122,11 @@ that kind:
 
 ## 5 Run time
 
-The whole of `bash .ci/run` took 11 minutes of wall time on 8 cores, about
-75 CPU minutes, in the fresh clone above. The CPU time of one run of each
-bench at tt, taken with `time signoff sim` while the circuit was designed,
-is below; the first-cut comparator was not yet in place for all but the
-test-mode benches, which reran with it.
-
-| Bench | CPU time of one tt run |
-|---|---|
-| ac | 6 s (30 mismatch seeds: 170 s) |
-| tuning | 40 s |
-| thd | 20 s |
-| function | 110 s |
-| vce | 30 s |
-| testmode | 30 s (30 mismatch seeds: 13 min) |
-| trim | 30 s |
-| power | 15 s |
-| stability | 8 s |
-| startup | 17 s |
-| counter_tb | 1 s |
-
-A failed operating point or a stalled transient can take ngspice several
-minutes before it gives up, which is most of the difference.
+The sign-off run of section 2 took 49 minutes of wall time on 8 cores,
+245 CPU minutes. Its spec stage took 29 minutes, most of it the 30
+mismatch seeds of the test-mode bench, and its faults stage 20 minutes,
+most of it the test-mode bench of the test-branch fault at three corners.
+`signoff run signoff/core.toml` takes under half a minute. The whole of
+`bash .ci/run` is above the 30 minutes aimed at; the longer runs are the
+test-mode transients of the extracted core, which take 4 to 9 minutes each
+with the solver tolerance they need (design note 19).
