@@ -168,6 +168,20 @@ def draw_spines(sheet, spines, top, bottom):
         sheet.via("Metal1", "Metal4", x, y, columns=2, rows=2)
 
 
+def draw_plate(sheet, spines, x, y, side, top, bottom):
+    """One square cmim plate, top plate to a spine on TopMetal1 and bottom
+    plate to another on Metal5."""
+    sheet.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    yt = y + side - 3.5
+    sheet.box("TopMetal1", x + 3.0, yt - 2.0, spines[top] + 1.05, yt + 2.0)
+    sheet.pcell("via_stack", spines[top], yt, b_layer="Metal4", t_layer="TopMetal1",
+                vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
+    yb = y + 3.5
+    sheet.box("Metal5", x + 3.0, yb - 2.0, spines[bottom] + 0.75, yb + 2.0)
+    sheet.pcell("via_stack", spines[bottom], yb, b_layer="Metal4", t_layer="Metal5",
+                vn_columns=2, vn_rows=2)
+
+
 def spine_positions(order, left):
     return {net: left - SPINE_PITCH * (i + 1) for i, net in enumerate(order)}
 
@@ -244,17 +258,8 @@ def integrator(layout):
 
     # x to b plate below the capacitor block, top plate on b
     side = LEAD_SIDE
-    xl = x0 + CAP_PITCH - side / 2
-    yl = y0 - 3.0 - side - (CAP_OUTLINE - CAP_SIDE)
-    sheet.pcell("cmim", xl, yl, w=f"{side}u", l=f"{side}u")
-    yb = yl + side - 3.5
-    sheet.box("TopMetal1", xl + 3.0, yb - 2.0, spines["b"] + 1.05, yb + 2.0)
-    sheet.pcell("via_stack", spines["b"], yb, b_layer="Metal4", t_layer="TopMetal1",
-                vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
-    yx = yl + 3.5
-    sheet.box("Metal5", xl + 3.0, yx - 2.0, spines["x"] + 0.75, yx + 2.0)
-    sheet.pcell("via_stack", spines["x"], yx, b_layer="Metal4", t_layer="Metal5",
-                vn_columns=2, vn_rows=2)
+    draw_plate(sheet, spines, x0 + CAP_PITCH - side / 2,
+               y0 - 3.0 - side - (CAP_OUTLINE - CAP_SIDE), side, "b", "x")
     return sheet.cell
 
 
@@ -307,19 +312,8 @@ def gain_cell(layout):
 
     # c2 balance plate left of the spines
     side = BALANCE_SIDE
-    x0 = min(spines.values()) - 6.0 - side
-    y0 = bottom / 2 - side / 2
-    sheet.pcell("cmim", x0, y0, w=f"{side}u", l=f"{side}u")
-
-    # top plate to c2 on TopMetal1, bottom plate to vss on Metal5
-    yc = y0 + side - 4.0
-    sheet.box("TopMetal1", x0 + 4.0, yc - 2.0, spines["c2"] + 1.05, yc + 2.0)
-    sheet.pcell("via_stack", spines["c2"], yc, b_layer="Metal4", t_layer="TopMetal1",
-                vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
-    yv = y0 + 4.0
-    sheet.box("Metal5", x0 + 4.0, yv - 2.0, spines["vss"] + 0.75, yv + 2.0)
-    sheet.pcell("via_stack", spines["vss"], yv, b_layer="Metal4", t_layer="Metal5",
-                vn_columns=2, vn_rows=2)
+    draw_plate(sheet, spines, min(spines.values()) - 6.0 - side, bottom / 2 - side / 2,
+               side, "c2", "vss")
     return sheet.cell
 
 
