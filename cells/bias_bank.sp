@@ -76,9 +76,9 @@ xpx1l px1l vbp vcp vdd psource units=10
 xpx1d px1d vbp vcp vdd psource units=14
 xppbp pbp  vbp vcp vdd psource units=14
 
-* Cascode gates referred to ground. Each stack repeats the density of the
-* devices it biases: vcn puts the Q4 collectors at the level of x, so Q1
-* and Q4 see the same Early effect, and vcnl puts the copies near 1 Vbe.
+* Cascode gates referred to ground, from stacks of the devices they bias.
+* vcn puts the Q4 collectors about 90 mV above x at tt, an Early error near
+* 0.05 % between Q1 and Q4, and vcnl puts the copies near 1 Vbe.
 xpvgr vcn vbp vcp vdd psource units=5
 xnvgr vcn vcn nq1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqg1  nq1 nq1 nq2 vss npn13G2 Nx=8 selft=0

@@ -34,7 +34,7 @@ xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- transmission gate -------------------------------------------------------
 .subckt tgate a b on on_b vdd vss
-* minimum devices, so each edge moves well under 1 fC
+* minimum devices, to keep the charge of each edge small
 xn a on   b vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xp a on_b b vdd sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends tgate
