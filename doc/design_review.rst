@@ -152,8 +152,8 @@ notes and the README.
      - 40u/1u mirrors and 20u/1u cascodes in weak or moderate inversion;
        the transfer into integrator 2 taken from the feedback line; damping
        and bandpass pin copies both 90 units (design note 13).
-     - ``tuning``: worst ratio 0.94 at every corner, lowpass Q printed at
-       each setting. The mirror poles sit near 20 f0, not the plan's 60 f0
+     - ``tuning``: worst ratio 0.95 to 0.97 over the corners, lowpass Q
+       printed at each setting. The mirror poles sit near 20 f0, not the plan's 60 f0
        (note 13). Met.
    * - L2
      - The lowpass Q depended on the method of reading it.
@@ -166,9 +166,9 @@ notes and the README.
      - serious
      - Offset and feed DC nulled while test is low and held while it is high
        (design note 12).
-     - ``comparator`` bench rows: offset over 30 seeds within +-0.0083 IB
-       (schematic, tt). Met at tt; the null is not run with mismatch at the
-       other corners.
+     - ``comparator`` bench rows: offset over 30 seeds -0.0081 to +0.0076 IB
+       as mean +-3 sigma (schematic, tt). Met; the null is not run with
+       mismatch at the other corners.
    * - L4
      - Systematic integrator loss of about 1.5 %.
      - serious
@@ -180,8 +180,9 @@ notes and the README.
      - serious
      - Cascode-gate stacks at IB with decoupled nodes, 1 TOhm solver shunt,
        test-mode vce from a settled transient (design note 17).
-     - Every row printed at every corner in the sign-off run of the README;
-       ``startup`` runs 10 us, 0.1 us and 200 us supply ramps.
+     - Every row printed at every corner (npn_vce from its own runs after
+       the bench change, README); ``startup`` runs 10 us, 0.1 us and
+       200 us supply ramps.
    * - L6
      - Test-mode damping spread over mismatch.
      - serious
