@@ -39,9 +39,9 @@ the tree of this landing, on 8 cores, worst over the corners tt,
 slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The
 integrator and the gain cell are simulated from their extracted layout and
 the other blocks from the schematic; the column View says "extracted core".
-The npn_vce row is from `signoff sim signoff/biquad.toml vce` at the three
-corners, after its bench was changed to take test mode with the comparator
-off. `signoff run signoff/core.toml` signs the drawn cells alone.
+The npn_vce row errored in that run and is from `signoff sim
+signoff/biquad.toml vce` at the three corners after its bench was changed to
+take test mode with the comparator off; the CI run of section 5 met it. `signoff run signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -122,11 +122,12 @@ that kind:
 
 ## 5 Run time
 
-The sign-off run of section 2 took 49 minutes of wall time on 8 cores,
-245 CPU minutes. Its spec stage took 29 minutes, most of it the 30
-mismatch seeds of the test-mode bench, and its faults stage 20 minutes,
-most of it the test-mode bench of the test-branch fault at three corners.
-`signoff run signoff/core.toml` takes under half a minute. The whole of
-`bash .ci/run` is above the 30 minutes aimed at; the longer runs are the
-test-mode transients of the extracted core, which take 4 to 9 minutes each
-with the solver tolerance they need (design note 19).
+`bash .ci/run` in a fresh clone with an empty HOME took 32 minutes of wall
+time on 8 cores, 232 CPU minutes, and ended SIGNOFF PASS on
+`signoff/core.toml` and SIGNOFF OPEN on `signoff/biquad.toml` (20 of 26
+rows met, the rest on the pending list). Its spec stage took 28 minutes,
+most of it the 30 mismatch seeds of the test-mode bench, whose transients
+of the extracted core take 4 to 9 minutes each with the solver tolerance
+they need (design note 19). The faults stage took 3.4 minutes and
+`signoff/core.toml` under half a minute. The run is slightly above the
+30 minutes aimed at.
