@@ -51,43 +51,44 @@ option ``--samples 0`` must be kept, because the ac bench carries the
 mismatch row, and without it signoff runs 30 mismatch samples of ac at each
 crossing.
 
-3. Results on the old cells
-===========================
+3. Results
+==========
 
-This is the run on the old, first-cut cells (``cells/`` as of commit
-258cb3a), and it must be repeated on the redesigned cells. Every figure is from the schematic and was printed by one run of
-``make -j2 crossing``.
+The figures below were printed by one run of ``make -j2 crossing`` on the
+tree of this landing, with the integrator and the gain cell from their
+extracted layout and the other blocks from the schematic. The damping phase
+is that of the bandpass pin path at the bandpass centre, at the 162 nA and
+1.62 uA settings, which the stability bench reports with no row of its own.
 
-The figures below are named as the benches print them. The damping phase is
-that of the damping path at the bandpass centre, at the 162 nA and 1.62 uA
-settings, which the stability bench reports with no row of its own.
+===================  =========  ======  ======  ======  ======  =======  =======
+Corner               bp_center  lp_q    power   settle  margin  damping  damping
+                     (kHz)              (uW)    (us)    (deg)   162 nA   1.62 uA
+===================  =========  ======  ======  ======  ======  =======  =======
+cross_slow_cold      104.24     0.6932  10.95   39.97   51.83   -1.56    -4.36
+cross_fast_hot_low   103.01     0.7080  13.79   28.22   51.83   -1.39    -4.07
+cross_fast_cap_high  94.82      0.7048  15.29   29.03   51.83   -1.28    -3.68
+cross_slow_cap_low   114.29     0.6961  10.95   38.40   51.83   -1.69    -4.79
+===================  =========  ======  ======  ======  ======  =======  =======
 
-===================  =========  ======  ========  =========  ======  =======  =======
-Corner               bp_center  lp_q    power     settle     margin  damping  damping
-                     (kHz)              (uW)      (us)       (deg)   162 nA   1.62 uA
-===================  =========  ======  ========  =========  ======  =======  =======
-cross_slow_cold      103.02     0.7241  13.64     47.22      51.02   -1.39    -3.60
-cross_fast_hot_low   104.96     0.7267  17.17     32.34      48.78   -1.21    -2.30
-cross_fast_cap_high  97.36      0.7200  19.02     33.04      48.99   -1.13    -2.30
-cross_slow_cap_low   111.52     0.7322  13.64     45.27      51.18   -1.43    -3.61
-===================  =========  ======  ========  =========  ======  =======  =======
+The comparator bench gave the figures below at the same corners
+(schematic).
 
-The rows bp_center_untrimmed, lp_q, startup and loop_stability were met at
-every crossing, and no block stopped working, so no crossing case is listed
-as open. The comparator was not run, because the configuration has no bench
-of that name yet and signoff answered with a configuration error. The power
-row holds at tt only. signoff prints the 19.02 uW of cross_fast_cap_high as
-missed against it, and that figure follows the supply, since the same
-transistors at 70 C draw 17.17 uW at 2.375 V.
+===================  ============  =============  ==========
+Corner               offset (IB)   hysteresis     delay (us)
+                                   (IB)
+===================  ============  =============  ==========
+cross_slow_cold      -0.00018      0.0048         0.190
+cross_fast_hot_low   -0.00035      0.0044         0.175
+cross_fast_cap_high  -0.00050      0.0043         0.176
+cross_slow_cap_low   -0.00018      0.0047         0.190
+===================  ============  =============  ==========
 
-The wall time of the run was 2 min 55 s with two benches at a time. The
-table below gives the time of each signoff run in seconds.
+The rows bp_center_untrimmed, lp_q, startup, loop_stability and the
+comparator's rows were met at every crossing, and no block stopped working,
+so no crossing case is listed as open. The power row holds at tt only. The
+integrator losses stayed at or below 0.1 % at every crossing. The runs at
+the ff corners took 10 to 25 minutes each, against under a minute at the ss
+corners, with two benches at a time and a CI run beside them.
 
-==========  ===============  ==================  ===================  ==================
-Bench       cross_slow_cold  cross_fast_hot_low  cross_fast_cap_high  cross_slow_cap_low
-==========  ===============  ==================  ===================  ==================
-ac          10               7                   10                   8
-power       13               13                  10                   11
-startup     34               23                  29                   28
-stability   46               16                  18                   48
-==========  ===============  ==================  ===================  ==================
+The first record, on the first-cut cells, read bandpass centres of 97.4 to
+111.5 kHz and lowpass Q of 0.720 to 0.732 at the same corners.

@@ -122,12 +122,10 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone with an empty HOME took 32 minutes of wall
-time on 8 cores, 232 CPU minutes, and ended SIGNOFF PASS on
-`signoff/core.toml` and SIGNOFF OPEN on `signoff/biquad.toml` (20 of 26
-rows met, the rest on the pending list). Its spec stage took 28 minutes,
-most of it the 30 mismatch seeds of the test-mode bench, whose transients
-of the extracted core take 4 to 9 minutes each with the solver tolerance
-they need (design note 19). The faults stage took 3.4 minutes and
-`signoff/core.toml` under half a minute. The run is slightly above the
-30 minutes aimed at.
+`bash .ci/run` in a fresh clone with an empty HOME took 27 minutes of wall
+time (197 CPU minutes) on 8 cores and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF
+OPEN on `signoff/biquad.toml` (20 of 26 rows met, the rest on the pending
+list). Its spec stage took 24 minutes, most of it the 30 mismatch seeds of
+the test-mode bench, whose transients of the extracted core take 4 to 9
+minutes each with the solver tolerance they need (design note 19). The
+faults stage took 2.5 minutes and `signoff/core.toml` under half a minute.
