@@ -61,8 +61,9 @@ it. The runs are the sign-off benches of ``signoff/biquad.toml``.
      - serious
      - A count-to-AC ratio r = 1.006, from the testmode bench at tt with
        the extracted core, removes the systematic offset.
-     - ``trim`` bench at every corner (README); the runs with the untrimmed
-       centre at 82 and 120 kHz are recorded in doc/f5-trim.rst.
+     - ``trim`` bench at every corner (README). Parts with the untrimmed
+       centre at 82 and 120 kHz trim to 100.28 and 100.35 kHz
+       (doc/f5-trim.rst). Met.
    * - F6
      - A missing, saturated or glitched count became a valid trim.
      - serious

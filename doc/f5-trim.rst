@@ -39,31 +39,28 @@ The table of results is written to ``build/f5/results.txt`` and the output of
 every signoff run to ``build/f5/log.txt``. The target exits non-zero when a
 trim does not give a trimmed centre.
 
-3. Results on the old cells
-===========================
+3. Results
+==========
 
-This is the run on the old, first-cut cells (``cells/`` as of commit
-258cb3a), and it must be repeated on the redesigned cells. Every figure is
-from the schematic at tt and was printed by one run of ``make f5``. The
-untrimmed centre at ibscale 1 was 104.21 kHz.
-
-The two trim runs gave the figures below.
+The figures below were printed by one run of ``make f5`` on the tree of
+this landing, at tt, with the integrator and the gain cell from their
+extracted layout and the other blocks from the schematic. The untrimmed
+centre at ibscale 1 was 103.74 kHz, and the trim bench used r = 1.006.
 
 ==========  =======  =============  =====  ====  ============
 Target      ibscale  Untrimmed      Count  Code  Trimmed
 (kHz)                (kHz)                       (kHz)
 ==========  =======  =============  =====  ====  ============
-82          0.7795   81.99          1001   none  rejected
-120         1.1586   120.01         686    5     100.94
+82          0.7888   82.00          971    31    100.28
+120         1.1583   120.00         662    5     100.35
 ==========  =======  =============  =====  ====  ============
 
-The 120 kHz part trimmed to 100.94 kHz, inside 97 to 103 kHz. The 82 kHz part
-was rejected by the tester's count window of 602 to 986, so it got no code.
-The window is fixed in counts, while the counted frequency runs 2.7 % below
-the AC centre (N = 1001 against 81.99 kHz is a ratio of 0.975). The lowest
-AC centre that the window accepts is therefore about 83.4 kHz with r = 0.973.
-Without the window, N = 1001 converts to code 30 (factor 1.21). The 82 kHz
-case of F5 stays open until the window or the untrimmed centre moves.
+Both parts trim inside 97 to 103 kHz, with the 100 ns and with the 1 us
+test edge (counts 970 and 663 with the slow edge, the same codes). The 82
+kHz part takes the top code, so the trim has no margin left below that end
+of the window.
 
-The run took 4 min 3 s of wall time. The ac runs took 7 s to 9 s each, and
-the trim runs 89 s (82 kHz) and 115 s (120 kHz).
+The first record, on the first-cut cells, rejected the 82 kHz part: its
+count ran 2.7 % below the AC centre and fell outside the tester's window of
+602 to 986. With the count now within 1 % of the AC centre, the window
+accepts it.
