@@ -7,16 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.spice import mismatch_sample
-from ennead.testmode import CLOCK, ac_center, oscillate, report, settings
+from ennead.testmode import CLOCK, EDGES, ac_center, oscillate, report, settings
 
 params = settings()
 vddd = float(os.environ["SIGNOFF_VDDD"])
 center = ac_center(params)
 print(f"ac_center_khz = {center / 1e3:.4f}")
 
-# The tester's 100 ns test edge, then the slowest edge the datasheet allows.
 # The slow edge is run at each corner but not in every mismatch sample.
-edges = [("", 100e-9)] + ([] if mismatch_sample() else [("_slow_edge", 1e-6)])
+edges = EDGES[:1] if mismatch_sample() else EDGES
 for suffix, edge in edges:
     oscillation = oscillate(params, vddd, name=f"testmode{suffix}", edge=edge)
     report(oscillation, suffix)

@@ -6,17 +6,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ennead.testmode import ac_center, oscillate, settings
+from ennead.testmode import EDGES, ac_center, oscillate, settings
 from ennead.trim import TrimRejected, trim_code
 
 # counted over AC frequency at tt on the extracted core, count_ratio of the
 # testmode bench (signoff sim signoff/biquad.toml testmode --corner tt)
 COUNT_TO_AC = 1.006
 
-# the tester runs at 27 C and nominal supplies on this corner's process, with
-# its own 100 ns test edge and with the slowest edge the datasheet allows
+# the tester runs at 27 C and nominal supplies on this corner's process
 nominal = "\n".join([".temp 27", ".param vdd=2.5", ".param vddd=1.2"])
-for suffix, edge in (("", 100e-9), ("_slow_edge", 1e-6)):
+for suffix, edge in EDGES:
     oscillation = oscillate(settings(), 1.2, name=f"trim_count{suffix}", extra=nominal, edge=edge)
     print(f"count{suffix} = {oscillation.count if oscillation.count is not None else -1}")
     try:

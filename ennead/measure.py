@@ -281,14 +281,23 @@ def lowpass_q(freq, response):
     fraction = (-math.pi / 2 - relative[k - 1]) / (relative[k] - relative[k - 1])
     f0 = 10 ** (log_freq[k - 1] + fraction * (log_freq[k] - log_freq[k - 1]))
 
-    # |H(f0)| by quadratic interpolation of 1/H in linear frequency
-    # 1/H of a biquad is a polynomial of second order in f, so this is exact
-    # there and far better than interpolating |H| near a peaking response.
+    q = abs(_lowpass_at(freq, response, f0, k)) / abs(response[0])
+    return float(f0), float(q)
+
+
+def _lowpass_at(freq, response, at, k):
+    """Lowpass response at a frequency between points k - 1 and k.
+
+    1/H is interpolated quadratically in linear frequency. 1/H of a biquad is
+    a polynomial of second order in f, so this is exact there and far better
+    than interpolating |H| near a peaking response.
+    """
+    log_freq = np.log10(freq)
     if k == 1:
         points = [0, 1, 2]
     elif k == len(freq) - 1:
         points = [k - 2, k - 1, k]
-    elif abs(math.log10(f0) - log_freq[k - 2]) < abs(log_freq[k + 1] - math.log10(f0)):
+    elif abs(math.log10(at) - log_freq[k - 2]) < abs(log_freq[k + 1] - math.log10(at)):
         points = [k - 2, k - 1, k]
     else:
         points = [k - 1, k, k + 1]
@@ -299,11 +308,9 @@ def lowpass_q(freq, response):
         weight = 1.0
         for m in range(3):
             if m != j:
-                weight *= (f0 - x[m]) / (x[j] - x[m])
+                weight *= (at - x[m]) / (x[j] - x[m])
         value += weight * inverse[j]
-
-    q = 1 / abs(value) / abs(response[0])
-    return float(f0), float(q)
+    return 1 / value
 
 
 def value_at(freq, response, at):
@@ -333,12 +340,8 @@ def lowpass_q_at_center(freq, lowpass, center):
     if not freq[0] <= center <= freq[-1]:
         raise MeasureError(f"lowpass: {center:.6g} Hz lies outside the sweep")
 
-    # 1/H of a second-order lowpass is quadratic in f, as in lowpass_q
-    nearest = int(np.argmin(np.abs(freq - center)))
-    first = min(max(nearest - 1, 0), len(freq) - 3)
-    points = freq[first:first + 3]
-    inverse = np.polyval(np.polyfit(points, 1 / lowpass[first:first + 3], 2), center)
-    return float(1 / abs(inverse) / abs(lowpass[0]))
+    k = max(int(np.searchsorted(freq, center)), 1)
+    return float(abs(_lowpass_at(freq, lowpass, center, k)) / abs(lowpass[0]))
 
 
 def integrator_losses(freq, bandpass, open_loop, damping):

@@ -24,6 +24,9 @@ START = 23e-6
 STOP = 140e-6
 
 CLOCK = 10e6
+# the tester's own test edge and the slowest edge the datasheet allows, with
+# the suffix of their printed figures
+EDGES = (("", 100e-9), ("_slow_edge", 1e-6))
 NOMINAL_PERIOD = 10e-6
 # a start counts only if the envelope grew by this factor over seven periods
 LEAST_GROWTH = 1.5
