@@ -190,7 +190,9 @@ notes and the README.
      - Not repaired. The random loss of one integrator has a sigma near
        3.5 % (ac bench over 30 seeds), set by four npn arrays of 64 units
        and a mirror pair, against a test damping of -0.067. An
-       amplitude-controlled test branch is the route left (design note 18).
+       amplitude-held test branch started all 30 seeds but is not merged
+       (design note 18, third attempt), and the count moves by 0.65 times
+       integrator 2's random loss whatever the branch (design note 20).
      - ``testmode`` over 30 seeds prints growth and net damping;
        osc_start_mismatch on the pending list.
    * - L7

@@ -80,8 +80,10 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 | comparator_delay | at most 0.2 | 0.189 | us | slow_cold | comparator | schematic | met |
 
 Both test-mode mismatch rows miss because the random loss of the two
-integrators is as large as the test-mode damping; the cause and the
-attempts are in `doc/notes/18-test-damping-spread.rst`. The highpass
+integrators is as large as the test-mode damping; the cause and the three
+attempts are in `doc/notes/18-test-damping-spread.rst`. Even a test branch
+that starts every part leaves the count 0.65 times integrator 2's random
+loss away from the AC centre (`doc/notes/20-count-against-ac-over-mismatch.rst`). The highpass
 response peaks by about 2 dB near 800 kHz at the 100 kHz setting, from the
 local loop at x, although the function row at 1 MHz is met.
 
