@@ -6,8 +6,8 @@ every one of 30 mismatch seeds started, and the counted frequency lay 3.6 %
 below to 6.0 % above the AC bandpass centre of the same part, while the
 nominal part counted within 0.1 % of it. The spread does not come from the
 test branch or the comparator. It comes from the random loss of
-integrator 2, and it holds for any test branch, the 1/15 branch of this
-tree included.
+integrator 2. By the analysis below it holds for any test branch; for the
+1/15 branch of this tree it was derived, not run.
 
 With loss e1 and e2 in the two integrators and the damping k fed into x1,
 the characteristic polynomial of the loop is
@@ -21,8 +21,9 @@ runs at sqrt(w1 w2). The counted over AC ratio is therefore near
 
 The ac and testmode benches were run over the same 30 seeds at tt on the
 extracted core (`signoff sim signoff/biquad.toml ac --samples 30`, and the
-same for testmode, on the tree of the branch l6-amplitude-held-branch). The
-count ratio of the 29 seeds that counted follows
+same for testmode), on the tree of the branch l6-amplitude-held-branch
+before its comparator feed moved to the bandpass line, when 29 of the 30
+seeds counted. Their count ratio follows
 
     count / AC = 1.0034 - 0.652 e2        (correlation -0.972)
 
@@ -35,8 +36,9 @@ four npn arrays of its translinear loop (64, 32, 64 and 64 units, and the
 kit draws a 10 % area sigma for each npn13G2 instance, 2.8 % together), the
 40u/1u pair of its feedback mirror (about 2 %) and its two bias sinks of 9
 and 18 units (about 1.5 %). Holding the ratio inside 0.97 to 1.03 over 30
-seeds needs a sigma near 1.3 %, a quarter of the area variance: four times
-the units in every array of the core and four times the gate area of the
-mirror pair, whose gates a follower would then drive to keep the pole (the
-plan's follower-driven mirrors). That redraws the core and is not built;
+seeds needs a ratio sigma near 1.3 %, so a loss sigma near 2 %, about a
+third of the present variance: three times the units in every array of
+the core and three times the gate area of the mirror pair and sinks, whose
+gates a follower would then drive to keep the pole (the plan's
+follower-driven mirrors). That redraws the core and is not built;
 count_vs_ac_mismatch stays on the pending list with this figure.
