@@ -8,7 +8,7 @@ COUNTER_RTL   := rtl/freq_counter.sv
 COUNTER_BUILD := build/counter
 COUNTER_VVP   := $(COUNTER_BUILD)/freq_counter.vvp
 
-.PHONY: counter counter_tb
+.PHONY: counter counter_tb counter_flow
 
 # ----------------------------------------------------------------------------
 # Icarus image for d_cosim
@@ -25,3 +25,9 @@ $(COUNTER_VVP): $(COUNTER_RTL)
 # ----------------------------------------------------------------------------
 counter_tb:
 	bash benches/counter_tb.sh
+
+# ----------------------------------------------------------------------------
+# Place and route on ihp-sg13g2
+# ----------------------------------------------------------------------------
+counter_flow:
+	bash flow/counter_flow.sh

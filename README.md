@@ -41,7 +41,11 @@ integrator and the gain cell are simulated from their extracted layout and
 the other blocks from the schematic; the column View says "extracted core".
 The npn_vce row errored in that run and is from `signoff sim
 signoff/biquad.toml vce` at the three corners after its bench was changed to
-take test mode with the comparator off; the CI run of section 5 met it. `signoff run signoff/core.toml` signs the drawn cells alone.
+take test mode with the comparator off; the CI run of section 5 met it.
+The three counter_flow rows are from `signoff sim signoff/biquad.toml
+counter_flow`, which places and routes the counter with OpenROAD-flow-scripts
+at its own slow and fast corners (`doc/counter_flow.rst`).
+`signoff run signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,9 +69,9 @@ take test mode with the comparator off; the CI run of section 5 met it. `signoff
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
 | counter_reset | at most 0 | 0 | | tt | counter_tb | RTL | met |
-| counter_setup_slack | at least 0 | - | ns | - | counter_flow | - | not built |
-| counter_hold_slack | at least 0 | - | ns | - | counter_flow | - | not built |
-| counter_route | at most 0 | - | | - | counter_flow | - | not built |
+| counter_setup_slack | at least 0 | 9.646 | ns | slow | counter_flow | routed layout | met |
+| counter_hold_slack | at least 0 | 0.134 | ns | fast | counter_flow | routed layout | met |
+| counter_route | at most 0 | 0 | | - | counter_flow | routed layout | met |
 
 The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
@@ -94,15 +98,17 @@ reason, in `signoff/pending`, which CI prints.
 ## 3 Set-up and use
 
 The project needs the tools of this machine kind: ngspice 45 with the IHP
-SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3.11 with numpy and
-pytest, and `signoff`, the project's sign-off tool, which judges every row of
-the specification. These two commands do all the set-up on a fresh machine of
+SG13G2 models under `$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts with
+its OpenROAD and Yosys under `$FLOW_HOME` (`/opt/orfs/flow`), KLayout,
+Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off
+tool, which judges every row of the specification. These two commands do all the set-up on a fresh machine of
 that kind:
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs what the project uses, builds the counter, runs pytest, then `signoff run` on every configuration in `signoff/` |
 | `make typical` | builds the counter and runs the three-tone function bench at tt |
+| `make counter_flow` | places and routes the counter on ihp-sg13g2 with OpenROAD-flow-scripts into `build/counter_flow` (`doc/counter_flow.rst`) |
 | `make layout` | draws the integrator and gain cell into `build/gds` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossing` | runs the short benches once at the crossing corners of `crossing/crossing.toml`, outside CI (`doc/crossing.rst`) |
 | `make f5` | runs the trim at tt with the untrimmed centre placed at 82 and 120 kHz (`doc/f5-trim.rst`) |
@@ -115,6 +121,7 @@ that kind:
 | `benches/` | ngspice decks and command benches, one per bench name of the limits |
 | `layout/` | core.py, the KLayout script that draws the integrator and the gain cell from the kit's PCells |
 | `rtl/`, `tb/` | freq_counter and its self-checking bench |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and run script of freq_counter |
 | `ennead/` | measurement, trim conversion and bench helpers (Python) |
 | `tests/` | pytest cases; `tests/cases` holds the inputs written for them |
 | `signoff/` | the sign-off configurations (biquad of kind models, core of kind analog), the locked limits and the pending list |
