@@ -11,6 +11,7 @@ include mk/counter.mk
 include mk/layout.mk
 include mk/crossing.mk
 include mk/f5.mk
+include mk/model.mk
 
 .PHONY: all typical test pytest signoff clean
 

@@ -26,7 +26,7 @@ spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
 0.2 pF plate from x to b sits below the block, and the gain cell carries a
 0.39 pF plate on c2 left of its spines.
-``doc/plots/core_layout.png`` shows both cells (``make layout_plot``).
+``doc/plots/core_layout.png`` shows both cells (``make plots``).
 
 .. image:: plots/core_layout.png
    :width: 100%

@@ -1,9 +1,13 @@
 # ----------------------------------------------------------------------------
 # plots.py   Datasheet plots from a sign-off run
 # ----------------------------------------------------------------------------
-# Writes doc/plots/*.png from the tt runs left in build/signoff/biquad by
-# `signoff run signoff/biquad.toml`. The PNG files are generated; rerun this
-# script after a sign-off run to renew them.
+# Writes doc/plots/*.png from the runs left in build/signoff/biquad by
+# `signoff run signoff/biquad.toml`, and the core layout from build/gds. The
+# PNG files are generated; rerun this script after a sign-off run to renew
+# them.
+import csv
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -77,6 +81,47 @@ def test_mode():
 
 
 OUT.mkdir(parents=True, exist_ok=True)
+def lowpass_q_spread():
+    with open(RUNS / "values.csv", newline="") as table:
+        values = [float(row["value"]) for row in csv.DictReader(table)
+                  if row["row"] == "lp_q_mismatch"]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.hist(values, bins=12, range=(0.62, 0.80), color="tab:blue", alpha=0.8)
+    for limit in (0.6364, 0.7778):
+        axis.axvline(limit, color="k", linestyle=":")
+    axis.set_xlabel("lowpass Q")
+    axis.set_ylabel("seeds")
+    axis.set_title(f"Lowpass Q over {len(values)} mismatch seeds, tt, extracted core")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "lp_q_mismatch.png")
+
+
+def distortion():
+    model = np.loadtxt(RUNS / "model/tt/tones_model.txt", ndmin=2)
+    transistor = np.loadtxt(RUNS / "model/tt/tones_transistor.txt", ndmin=2)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.loglog(model[:, 1], model[:, 2], "o-", label="model")
+    axis.loglog(transistor[:, 1], transistor[:, 2], "s", label="transistors, extracted core")
+    axis.axhline(1.0, color="k", linestyle=":")
+    axis.set_xlabel("bandpass amplitude at the centre (IB)")
+    axis.set_ylabel("bandpass THD (%)")
+    axis.set_title("Distortion at the bandpass centre, 100 kHz setting, tt")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "bp_thd.png")
+
+
+def core_layout():
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    subprocess.run([python, str(ROOT / "doc/plot_layout.py"), str(ROOT / "build/gds"),
+                    str(OUT / "core_layout.png")], check=True)
+
+
 response()
 tuning()
+lowpass_q_spread()
+distortion()
 test_mode()
+core_layout()

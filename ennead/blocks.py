@@ -7,7 +7,7 @@ import re
 from ennead.measure import MeasureError, read_wrdata
 from ennead.netlist import subcircuits
 from ennead.spice import ROOT, project_text, run_deck, run_folder
-from ennead.testmode import SOLVER
+from ennead.testmode import SOLVER, bias_scale, circuit
 
 CELLS = ("bias_bank", "integrator", "gain_cell", "output_mirrors", "comparator")
 
@@ -104,11 +104,11 @@ def _circuit(params, opened):
     fixture, found = re.subn(r"\bbiquad\s*\Z", "biquad_open", fixture.rstrip())
     if found != 1:
         raise MeasureError("fixture.inc: the biquad instance was not found")
-    return "\n".join([SOLVER, params, fixture, f".include {ROOT / 'cells/biquad.sp'}",
+    return "\n".join([SOLVER, params, fixture, bias_scale(), f".include {ROOT / 'cells/biquad.sp'}",
                       open_loop_cell(opened)])
 
 
-def open_loop(params, name, test=False, opened="lpx", rterm=0.0, start=1e3, stop=10e6):
+def open_loop(params, name, test=False, opened="lpx", rterm=0.0, sweep=(1e3, 10e6)):
     """Block responses to iin, or to the copy's own drive with c2 opened.
 
     The DC collector currents of the two states are returned under y1_dc and
@@ -123,7 +123,7 @@ def open_loop(params, name, test=False, opened="lpx", rterm=0.0, start=1e3, stop
         f"vtestsrc ntest 0 {level}",
         f"vcompsrc ncomp 0 {level}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "op", "print i(v.xdut.vo1) i(v.xdut.vo2)", f"ac dec 100 {start:g} {stop:g}",
+        "op", "print i(v.xdut.vo1) i(v.xdut.vo2)", f"ac dec 100 {sweep[0]:g} {sweep[1]:g}",
         f"wrdata {name}.txt {' '.join(VECTORS.values())}", ".endc"])
     output = run_deck(name, body)
     table = read_wrdata(run_folder() / f"{name}.txt")
@@ -145,7 +145,7 @@ NOISE_OUTPUTS = {
 }
 
 
-def open_loop_noise(params, name, rterm, start=1e3, stop=10e6):
+def open_loop_noise(params, name, rterm, sweep=(1e3, 10e6)):
     """Output noise density (A/rtHz) of the block currents with the outer loop open."""
     densities = {}
     for key, output in NOISE_OUTPUTS.items():
@@ -157,7 +157,7 @@ def open_loop_noise(params, name, rterm, start=1e3, stop=10e6):
             "vtestsrc ntest 0 0",
             "vcompsrc ncomp 0 0",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"noise {output} isig dec 20 {start:g} {stop:g}",
+            f"noise {output} isig dec 20 {sweep[0]:g} {sweep[1]:g}",
             "setplot noise1",
             f"wrdata {name}_{key}.txt onoise_spectrum", ".endc"])
         run_deck(f"{name}_{key}", body)
@@ -171,11 +171,15 @@ def open_loop_noise(params, name, rterm, start=1e3, stop=10e6):
 # ----------------------------------------------------------------------------
 
 def _noise_group(device):
-    """Block and device of a noise contribution, with the gain cell's rows joined."""
+    """Block and device of a noise contribution.
+
+    The rows of the gain cell are joined, and an extracted cell, whose units
+    are numbered, is one group.
+    """
     parts = [part for part in device.split(".")[1:] if part != "xdut"]
     if not parts:
         return "bench"
-    if len(parts) < 3:
+    if len(parts) < 3 or re.fullmatch(r"x\d+", parts[1]):
         return parts[0]
     cell, inner = parts[0], parts[1]
     if cell == "xgain":
@@ -190,8 +194,7 @@ def noise_sources(params, name, start, stop):
     check on the model's estimate, never as a parameter of the model.
     """
     body = "\n".join([
-        SOLVER, params, project_text("benches/fixture.inc"),
-        f".include {ROOT / 'cells/biquad.sp'}",
+        circuit(params),
         "hnbp nbpn 0 vldbp 1",
         "isig     0 iin dc 0 ac 1",
         "vtestsrc ntest 0 0",

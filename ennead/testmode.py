@@ -53,12 +53,13 @@ def settings(ibset=162e-9, code=16, vload=1.2):
 SOLVER = ".option trtol=1"
 
 
-def _circuit(params, extra):
+def circuit(params, extra=""):
+    """The whole filter in its fixture, with solver options and bias scale."""
     return "\n".join([SOLVER, params, extra, project_text("benches/fixture.inc"),
-                      _bias_scale(), include_files("cells/biquad.sp")])
+                      bias_scale(), include_files("cells/biquad.sp")])
 
 
-def _bias_scale():
+def bias_scale():
     """The bias scale of the sign-off run, restated after the fixture.
 
     The sign-off header sets ibscale ahead of the fixture, whose own default
@@ -71,7 +72,7 @@ def _bias_scale():
 def ac_center(params, name="ac", extra=""):
     """Bandpass centre in normal mode, in Hz."""
     body = "\n".join([
-        _circuit(params, extra),
+        circuit(params, extra),
         "isig     0 iin dc 0 ac 1",
         "vtestsrc ntest 0 0",
         "vcompsrc ncomp 0 0",
@@ -94,7 +95,7 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     counter in a second run. The counter drives nothing in the filter.
     """
     body = "\n".join([
-        _circuit(params, extra),
+        circuit(params, extra),
         f"vcompsrc ncomp 0 pwl(0 0 {COMP_ON} 0 {COMP_ON + 100e-9} {{vdd}})",
         f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + edge} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "

@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_SCRIPT := layout/core.py
 LAYOUT_GDS    := build/gds/integrator.gds build/gds/gain_cell.gds
 
-.PHONY: layout layout_plot
+.PHONY: layout plots
 
 # ----------------------------------------------------------------------------
 # GDS of the integrator and the gain cell
@@ -20,7 +20,7 @@ $(LAYOUT_GDS) &: $(LAYOUT_SCRIPT)
 	$(LAYOUT_PYTHON) $(LAYOUT_SCRIPT) build/gds
 
 # ----------------------------------------------------------------------------
-# Datasheet picture of both cells
+# Datasheet plots from the last sign-off run, the core layout among them
 # ----------------------------------------------------------------------------
-layout_plot: $(LAYOUT_GDS)
-	$(LAYOUT_PYTHON) doc/plot_layout.py build/gds doc/plots/core_layout.png
+plots: $(LAYOUT_GDS)
+	PYTHON_EXE=$(LAYOUT_PYTHON) $(PYTHON) doc/plots.py

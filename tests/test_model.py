@@ -150,7 +150,7 @@ def test_lines_of_a_missing_tag():
     ("q.xdut.xgain.xd7.xu4.qnpn13g2_ic", "xgain.xd"),
     ("q.xdut.xgain.xp5a.qnpn13g2_ic", "xgain.xp"),
     ("n.xdut.xbias.xnref.nsg13_hv_nmos_idid", "xbias.xnref"),
-    ("q.xdut.xint1.q17_ic", "xint1"),
+    ("q.xdut.xint1.x17.qnpn13g2_ic", "xint1"),
     ("rsrc_thermal", "bench"),
 ])
 def test_noise_group(device, group):
