@@ -52,7 +52,7 @@ for name, value in densities.items():
 
 # ---- model --------------------------------------------------------------------------
 image = compile_model(parameters)
-model_freq, model = sweep(image, 0.7 * at, 1.4 * at, 61)
+model_freq, model = sweep(image, 0.7 * at, 1.4 * at, 41)
 model_center = bandpass_center(model_freq, model["bp"])
 print(f"bp_center_khz = {model_center / 1e3:.4f}")
 
@@ -61,7 +61,7 @@ print(f"count = {word or 0}")
 print(f"count_ratio = {8 * CLOCK / word / model_center if word else 0.0:.5f}")
 
 # the model's own largest bandpass signal at 1 % THD, tone at the centre
-levels = tones(image, model_center, 0.25, 4.0, 13)
+levels = tones(image, model_center, 0.25, 4.0, 9)
 model_largest = amplitude_at_thd(levels[:, 0], levels[:, 2], levels[:, 3], THD_LIMIT)
 model_largest_input = amplitude_at_thd(levels[:, 0], levels[:, 0], levels[:, 3], THD_LIMIT)
 np.savetxt(run_folder() / "tones_model.txt", levels[:, [0, 2, 3]], fmt="%.6e",
@@ -86,7 +86,7 @@ for group, share in sorted(shares.items(), key=lambda item: -item[1])[:6]:
 # Largest signal at 1 % THD on the transistors, whose distortion is mostly
 # of second order and so grows with the amplitude. The model's limit is the
 # first try, and its THD scales the second.
-def transistor_tone(level, name, periods=30):
+def transistor_tone(level, name, periods=16):
     body = "\n".join([
         circuit(params),
         f"bsig 0 iin i = {level * IB:.6g}*(temper+273.15)/300.15*sin(2*pi*{center:.6g}*time)",

@@ -78,7 +78,68 @@ in the vdd domain.
 Note that ``ilp`` has the opposite polarity to ``ibp`` and ``ihp``: a notch
 is formed as the lowpass current minus the highpass current.
 
-3. Circuit
+3. Block diagram
+================
+
+The filter is built of the five blocks below. The bias bank sets every
+current of the filter from ``ibias`` and the trim code, and only the mode
+pins reach the output mirrors and the comparator.
+
+::
+
+    ibias, trim4..0 --> [ bias_bank ] --> IB sinks and sources, vcr, cascode gates
+                                               |
+    iin ------------> [ integrator 1 ] --c1--> [ gain_cell ] --d, bp, hp--+
+                            ^   | o1               |  lpx                  |
+                            |   v                  v                       v
+                        [ output_mirrors ] <-------+----------------> ilp, ibp, ihp
+                            |   ^ o2
+                            v   |
+                      [ integrator 2 ] --c2--> [ gain_cell ]
+                            |
+    test, comp_en --> [ output_mirrors ] --cmp--> [ comparator ] --> comp_out
+
+4. Operating conditions
+=======================
+
+Every figure of section 7 holds over the three corners below, which the
+specification names. The bias follows absolute temperature, and the signal
+pins are loaded by the next stage of the receiver (50 kOhm and 0.1 pF to
+1.2 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - vddd
+     - Temperature
+     - Passives and npn
+   * - tt
+     - typical
+     - 2.5 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 2.375 V
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 2.625 V
+     - 1.32 V
+     - 70 C
+     - bcs
+
+The bias ``ibias`` is 162 nA at 27 C for the 100 kHz setting and is
+scaled from 16.2 nA to 1.62 uA for 10 kHz to 1 MHz. The input carries up to
+0.5 IB peak of signal and no DC.
+
+5. Circuit
 ==========
 
 Each integrator is a translinear type-B cell. Q1 takes the summed input at
@@ -135,7 +196,7 @@ The blocks and their files are listed below.
      - ``cells/biquad.sp``
      - top level
 
-4. Test mode and trim
+6. Test mode and trim
 =====================
 
 The tester sets code 16 and raises comp_en, which nulls the comparator's
@@ -148,88 +209,249 @@ Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 1.006,
 the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
 core. The trim is taken once at 27 C and nominal supply.
 
-5. Characteristics
+7. Characteristics
 ==================
 
-The figures below are from the sign-off run named in the README, with the
-integrator and the gain cell extracted and the other blocks as schematic,
-worst over tt, slow_cold and fast_hot unless a corner is named.
+The table gives every row of the specification with its limit, its worst
+figure over the corners and where that occurs. The figures are from the
+sign-off run named in the README (``signoff run signoff/biquad.toml`` on
+commit 11e77f8), except the two model rows, which are from ``signoff sim
+signoff/biquad.toml model`` at each corner on the final tree after its
+sweeps were shortened. The source column says what was simulated:
+"extracted core" has the integrator and the gain cell extracted from their
+layout and the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 14 12 14
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Bench
+     - Source
+   * - function_typical
+     - -1 to 1 dB
+     - -0.15 dB
+     - tt
+     - function
+     - extracted core
+   * - function
+     - -1 to 1 dB
+     - +0.83 dB
+     - fast_hot
+     - function
+     - extracted core
+   * - bp_center_untrimmed
+     - 80 to 120 kHz
+     - 95.9 to 113.0 kHz
+     - slow_cold, fast_hot
+     - ac
+     - extracted core
+   * - bp_center_trimmed
+     - 97 to 103 kHz
+     - 99.6 to 100.65 kHz
+     - fast_hot, tt
+     - trim
+     - extracted core
+   * - tuning_linearity
+     - 0.9 to 1.1
+     - 0.949
+     - fast_hot
+     - tuning
+     - extracted core
+   * - lp_q
+     - 0.636 to 0.778
+     - 0.691 to 0.711
+     - slow_cold, fast_hot
+     - ac
+     - extracted core
+   * - lp_q_mismatch
+     - 0.636 to 0.778
+     - 0.658 to 0.766, sigma 0.025
+     - tt, 30 seeds
+     - ac
+     - extracted core
+   * - lp_thd
+     - at most 1 %
+     - 0.40 %
+     - slow_cold
+     - thd
+     - extracted core
+   * - npn_vce
+     - at most 1.5 V
+     - 1.34 V
+     - slow_cold at 2.625 V
+     - vce
+     - extracted core
+   * - osc_start
+     - at most 20 periods
+     - 1.10 periods
+     - slow_cold
+     - testmode
+     - extracted core
+   * - count_vs_ac
+     - 0.97 to 1.03
+     - 1.0098
+     - fast_hot
+     - testmode
+     - extracted core
+   * - power
+     - at most 18 uW
+     - 12.7 uW
+     - tt
+     - power
+     - extracted core
+   * - loop_stability
+     - at least 45 degrees
+     - 51.8 degrees
+     - every corner
+     - stability
+     - extracted core
+   * - startup
+     - at most 100 us
+     - 41.5 us
+     - slow_cold
+     - startup
+     - extracted core
+   * - model_agreement
+     - 0.98 to 1.02
+     - 1.0006 to 1.0014
+     - slow_cold, fast_hot
+     - model
+     - model against extracted core
+   * - bp_dynamic_range (stretch)
+     - at least 50 dB
+     - 41.09 dB, unmet (41.09 to 41.24)
+     - tt
+     - model
+     - model noise, extracted core THD
+   * - tuning_1khz_hot (stretch)
+     - 0.9 to 1.1
+     - 1.137, unmet
+     - fast_hot, 70 C
+     - tuning
+     - extracted core
+   * - counter_bench
+     - 0 failures
+     - 0
+     - tt
+     - counter_tb
+     - RTL
+   * - counter_bench_checks
+     - at least 16 checks
+     - 243
+     - tt
+     - counter_tb
+     - RTL
+   * - counter_reset
+     - 0 unknown outputs
+     - 0
+     - tt
+     - counter_tb
+     - RTL
+   * - counter_setup_slack
+     - at least 0 ns
+     - 9.646 ns
+     - slow
+     - counter_flow
+     - routed layout
+   * - counter_hold_slack
+     - at least 0 ns
+     - 0.134 ns
+     - fast
+     - counter_flow
+     - routed layout
+   * - counter_route
+     - 0 violations
+     - 0
+     - detailed route
+     - counter_flow
+     - routed layout
+
+The project's own rows follow in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 14 12 14
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Bench
+     - Source
+   * - osc_start_mismatch
+     - at most 20 periods
+     - 15 of 30 seeds do not start, unmet
+     - tt, 30 seeds
+     - testmode
+     - extracted core
+   * - count_vs_ac_mismatch
+     - 0.97 to 1.03
+     - 10 of 30 seeds outside, unmet
+     - tt, 30 seeds
+     - testmode
+     - extracted core
+   * - comparator_offset
+     - +-0.01 IB, 3 sigma
+     - -0.0081 to +0.0076 IB
+     - tt, 30 seeds
+     - comparator
+     - schematic
+   * - comparator_hysteresis
+     - at most 0.02 IB
+     - 0.0048 IB
+     - slow_cold
+     - comparator
+     - schematic
+   * - comparator_delay
+     - at most 0.2 us
+     - 0.189 us
+     - slow_cold
+     - comparator
+     - schematic
+
+Further figures of the same runs are given below for design use.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Limit
-     - Bench
-   * - Passband gain farthest from 0 dB (LP 10 kHz, BP 100 kHz, HP 1 MHz)
-     - -0.15 dB at tt, +0.83 dB at fast_hot
-     - -1 to 1 dB
-     - function
-   * - Bandpass centre, code 16
-     - 95.9 to 113.0 kHz
-     - 80 to 120 kHz
-     - ac
-   * - Bandpass centre after trim (100 ns and 1 us test edge)
-     - 99.6 to 100.6 kHz
-     - 97 to 103 kHz
-     - trim
-   * - Centre over the IB line, 10 kHz to 1 MHz
-     - 0.949 to 0.967
-     - 0.9 to 1.1
-     - tuning
-   * - Lowpass Q
-     - 0.691 to 0.711; over 30 seeds 0.658 to 0.766
-     - 0.636 to 0.778
-     - ac
+     - Bench, source
    * - Lowpass Q read at the bandpass centre over the phase reading
      - 1.009 to 1.025
-     - (2 % aimed at)
-     - ac
-   * - Loss of integrator 1 and 2
-     - at most 0.023 % and 0.100 %
-     - (0.3 % aimed at)
-     - ac
-   * - Lowpass THD, 20 kHz, 0.5 IB
-     - 0.40 %
-     - 1 %
-     - thd
-   * - Largest npn13G2 VCE at 2.625 V
-     - 1.34 V at slow_cold
-     - 1.5 V
-     - vce
-   * - Test-mode start after the kick
-     - 0.96 to 1.10 periods
-     - 20 periods
-     - testmode
-   * - Counted over AC frequency (100 ns and 1 us test edge)
-     - 1.004 to 1.010
-     - 0.97 to 1.03
-     - testmode
-   * - Power, comparator off
-     - 12.7 uW at tt
-     - 18 uW
-     - power
-   * - Local loop phase margin
-     - 51.8 degrees (from closed-loop peaking)
-     - 45 degrees
-     - stability
-   * - Start-up to settled outputs, 10 us ramp
-     - 41.5 us at slow_cold
-     - 100 us
-     - startup
-   * - Comparator offset after the null, 30 seeds (schematic)
-     - -0.0081 to +0.0076 IB (mean +-3 sigma)
-     - 0.01 IB
-     - comparator
+     - ac, extracted core
+   * - Bandpass output noise, 30 to 300 kHz
+     - 0.77 to 0.95 nA rms in the model, 0.83 to 1.00 nA in .noise of the whole filter
+     - model, extracted core
+   * - Bandpass THD at 1.31 IB at the pin, tt
+     - 1.85 %
+     - model (transistor tone), extracted core
+   * - Model count over model centre in test mode
+     - 1.008 to 1.010
+     - model
 
 Over 30 mismatch seeds, half of the parts do not grow in test mode, because
 the random loss of the integrators is as large as the test damping (design
-note 18). The highpass response peaks by about 2 dB near 8 f0. The
-centre at the 1 kHz setting reads 1.12 to 1.14 of the IB line (stretch
-row).
+note 18), and the count of those that do moves by 0.65 times integrator 2's
+random loss (design note 20). The dynamic range is 9 dB below the stretch
+row because the class-A filter's noise falls only with its capacitance
+(design note 21). The highpass response peaks by about 2 dB near 8 f0.
 
-6. Layout
+8. Model
+========
+
+``model/biquad_model.sv`` is a real-number model of the state equations,
+with class-A clipping, the excess phase of each integrator and path, lags
+that move with the current they carry, noise and the test mode. Its
+parameters come from open-loop runs of the cells at the same corner, and it
+agrees with the transistors on the bandpass centre within 0.15 % at the
+100 kHz setting and 1.1 % at 1 MHz. ``doc/model.rst`` describes it.
+
+9. Layout
 =========
 
 The integrator and the gain cell are drawn by ``layout/core.py`` and signed
@@ -239,11 +461,15 @@ extraction). Their floorplan and extracted figures are in
 
 .. image:: plots/core_layout.png
 
-7. Plots
-========
+10. Plots
+=========
 
-The plots are made by ``doc/plots.py`` from the tt runs of a sign-off run.
+The plots are made by ``doc/plots.py`` (``make plots``) from the runs of
+the sign-off run named in section 7, with the integrator and the gain cell
+extracted.
 
-.. image:: plots/response_tt.png
 .. image:: plots/tuning.png
+.. image:: plots/response_tt.png
+.. image:: plots/lp_q_mismatch.png
+.. image:: plots/bp_thd.png
 .. image:: plots/testmode_tt.png

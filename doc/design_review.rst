@@ -80,8 +80,11 @@ it. The runs are the sign-off benches of ``signoff/biquad.toml``.
    * - F8
      - A model of w1, w2 and k alone cannot agree within 2 %.
      - serious
-     - Not built yet.
-     - model_agreement is on the pending list.
+     - The model carries each integrator's excess phase and the lag of the
+       damping, test, feedback and pin paths, all taken from open-loop runs
+       of the cells at the same corner (``doc/model.rst``).
+     - ``model`` bench, row model_agreement; its figures are in the README's
+       results table.
    * - F9
      - Budget corrections for power, noise, VCE and run time.
      - minor
@@ -206,8 +209,10 @@ notes and the README.
    * - L8
      - Bandpass dynamic range near 38 dB against the 50 dB stretch row.
      - stretch
-     - Belongs to the model work that follows.
-     - Open, listed.
+     - The model bench names the dominant sources from .noise. No source
+       holds more than a few percent, and 50 dB needs about eight times the
+       capacitance and the power (design note 21).
+     - ``model`` bench, row bp_dynamic_range, printed and unmet.
    * - minor
      - Comparator feed on with comp_en low; bandpass pin copy unequal to
        the damping copy.

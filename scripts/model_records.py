@@ -31,9 +31,11 @@ def run(scale):
     done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (BUILD / f"ibscale_{scale:g}.log").write_text(output)
-    log = folder / "spec" / "model" / CORNER / "command.log"
+    # the run folder is named after the corner and the scale
+    logs = sorted((folder / "spec" / "model").glob(f"{CORNER}*/command.log"))
+    log = logs[0] if len(logs) == 1 else folder / "spec" / "model"
     figures = {}
-    if log.exists():
+    if log.is_file():
         for line in log.read_text().splitlines():
             found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
             if found and found.group(1) in FIGURES:

@@ -35,17 +35,17 @@ only.
 ## 2 Results
 
 The table below comes from one run of `signoff run signoff/biquad.toml` on
-the tree of this landing, on 8 cores, worst over the corners tt,
-slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The
-integrator and the gain cell are simulated from their extracted layout and
-the other blocks from the schematic; the column View says "extracted core".
-The npn_vce row errored in that run and is from `signoff sim
-signoff/biquad.toml vce` at the three corners after its bench was changed to
-take test mode with the comparator off; the CI run of section 5 met it.
-The three counter_flow rows are from `signoff sim signoff/biquad.toml
-counter_flow`, which places and routes the counter with OpenROAD-flow-scripts
-at its own slow and fast corners (`doc/counter_flow.rst`).
-`signoff run signoff/core.toml` signs the drawn cells alone.
+commit 11e77f8, on 8 cores, worst over the corners tt, slow_cold (ss,
+2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The integrator and the gain
+cell are simulated from their extracted layout and the other blocks from
+the schematic; the column View says "extracted core". The two model rows
+are from `signoff sim signoff/biquad.toml model` at each corner on the
+final tree, whose model bench runs shorter sweeps than that commit's; the
+figures moved by under 0.01 dB and 0.0001. The model is described in
+`doc/model.rst`. The counter_flow rows place and route the counter with
+OpenROAD-flow-scripts at its own slow and fast corners
+(`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
+cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,8 +63,8 @@ at its own slow and fast corners (`doc/counter_flow.rst`).
 | power | at most 18 | 12.70 | uW | tt | power | extracted core | met |
 | loop_stability | at least 45 | 51.83 | deg | all | stability | extracted core | met |
 | startup | at most 100 | 41.5 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | - | | - | model | - | not built |
-| bp_dynamic_range | at least 50 | - | dB | - | model | - | not built (stretch) |
+| model_agreement | 0.98 to 1.02 | 1.0006 to 1.0014 | | slow_cold, fast_hot | model | model against extracted core | met |
+| bp_dynamic_range | at least 50 | 41.09 | dB | tt | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.137 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
@@ -87,7 +87,10 @@ Both test-mode mismatch rows miss because the random loss of the two
 integrators is as large as the test-mode damping; the cause and the three
 attempts are in `doc/notes/18-test-damping-spread.rst`. Even a test branch
 that starts every part leaves the count 0.65 times integrator 2's random
-loss away from the AC centre (`doc/notes/20-count-against-ac-over-mismatch.rst`). The highpass
+loss away from the AC centre (`doc/notes/20-count-against-ac-over-mismatch.rst`). The
+dynamic range stays 9 dB below its stretch row, because the noise of a
+class-A log-domain filter falls only with its capacitance
+(`doc/notes/21-dynamic-range.rst`). The highpass
 response peaks by about 2 dB near 800 kHz at the 100 kHz setting, from the
 local loop at x, although the function row at 1 MHz is met.
 
@@ -112,6 +115,9 @@ that kind:
 | `make layout` | draws the integrator and gain cell into `build/gds` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossing` | runs the short benches once at the crossing corners of `crossing/crossing.toml`, outside CI (`doc/crossing.rst`) |
 | `make f5` | runs the trim at tt with the untrimmed centre placed at 82 and 120 kHz (`doc/f5-trim.rst`) |
+| `make model_tb` | runs the self-checking testbench of the real-number model in Icarus |
+| `make model_records` | runs the model bench at tt from the 10 kHz to the 1 MHz setting, outside CI (`doc/model.rst`) |
+| `make plots` | renews the datasheet plots in `doc/plots` from the last `signoff run signoff/biquad.toml` |
 
 ## 4 Files
 
@@ -120,7 +126,8 @@ that kind:
 | `cells/` | one hand-written SPICE block a file: bias_bank, integrator, gain_cell, output_mirrors, comparator, and the top level biquad |
 | `benches/` | ngspice decks and command benches, one per bench name of the limits |
 | `layout/` | core.py, the KLayout script that draws the integrator and the gain cell from the kit's PCells |
-| `rtl/`, `tb/` | freq_counter and its self-checking bench |
+| `rtl/`, `tb/` | freq_counter, and the self-checking benches of the counter and the model |
+| `model/` | biquad_model, the real-number SystemVerilog model of the filter (`doc/model.rst`) |
 | `flow/` | the OpenROAD-flow-scripts configuration, constraints and run script of freq_counter |
 | `ennead/` | measurement, trim conversion and bench helpers (Python) |
 | `tests/` | pytest cases; `tests/cases` holds the inputs written for them |
