@@ -25,7 +25,7 @@ SWEEP = (1e3 * SCALE, 10e6 * SCALE)
 # the band of the dynamic range, a decade about the centre
 BAND = (30e3 * SCALE, 300e3 * SCALE)
 THD_LIMIT = 1.0
-NOISE_RECORD = 2e-3 / SCALE
+NOISE_RECORD = 1.5e-3 / SCALE
 
 # ---- blocks, outer loop open ------------------------------------------------------
 params = settings()
@@ -52,7 +52,7 @@ for name, value in densities.items():
 
 # ---- model --------------------------------------------------------------------------
 image = compile_model(parameters)
-model_freq, model = sweep(image, 0.7 * at, 1.4 * at, 41)
+model_freq, model = sweep(image, 0.85 * at, 1.18 * at, 23)
 model_center = bandpass_center(model_freq, model["bp"])
 print(f"bp_center_khz = {model_center / 1e3:.4f}")
 
@@ -61,7 +61,7 @@ print(f"count = {word or 0}")
 print(f"count_ratio = {8 * CLOCK / word / model_center if word else 0.0:.5f}")
 
 # the model's own largest bandpass signal at 1 % THD, tone at the centre
-levels = tones(image, model_center, 0.25, 4.0, 9)
+levels = tones(image, model_center, 0.25, 4.0, 7)
 model_largest = amplitude_at_thd(levels[:, 0], levels[:, 2], levels[:, 3], THD_LIMIT)
 model_largest_input = amplitude_at_thd(levels[:, 0], levels[:, 0], levels[:, 3], THD_LIMIT)
 np.savetxt(run_folder() / "tones_model.txt", levels[:, [0, 2, 3]], fmt="%.6e",

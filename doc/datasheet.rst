@@ -323,8 +323,8 @@ layout and the other blocks as schematic.
      - model against extracted core
    * - bp_dynamic_range (stretch)
      - at least 50 dB
-     - 41.09 dB, unmet (41.09 to 41.24)
-     - tt
+     - 41.17 dB, unmet (41.17 to 41.43)
+     - slow_cold
      - model
      - model noise, extracted core THD
    * - tuning_1khz_hot (stretch)
@@ -425,10 +425,10 @@ Further figures of the same runs are given below for design use.
      - 1.009 to 1.025
      - ac, extracted core
    * - Bandpass output noise, 30 to 300 kHz
-     - 0.77 to 0.95 nA rms in the model, 0.83 to 1.00 nA in .noise of the whole filter
+     - 0.78 to 0.93 nA rms in the model, 0.83 to 1.00 nA in .noise of the whole filter
      - model, extracted core
-   * - Bandpass THD at 1.31 IB at the pin, tt
-     - 1.85 %
+   * - Bandpass THD at 1.29 IB at the pin, tt
+     - 1.79 %
      - model (transistor tone), extracted core
    * - Model count over model centre in test mode
      - 1.008 to 1.010

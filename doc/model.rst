@@ -95,9 +95,9 @@ prints every parameter and the phase of every path at the centre, so the
 excess phases of design review F8 are read from each run.
 
 The bench then runs the model in Icarus (``tb/biquad_model_sweep.sv``):
-an AC sweep by 61 tones from 0.7 to 1.4 times the centre, the test mode
+an AC sweep by 23 tones from 0.85 to 1.18 times the centre, the test mode
 with ``freq_counter`` counting ``comp``, a distortion sweep at the centre
-and a 2 ms noise record. In the same run it simulates the whole transistor
+and a 1.5 ms noise record. In the same run it simulates the whole transistor
 filter at that corner, for its bandpass centre, its output noise and two
 tones. No parameter of the model comes from these whole-filter runs.
 
@@ -120,9 +120,9 @@ model --corner C`` on the final tree).
      - 103.84
      - 103.74
      - 1.0010
-     - 1.0097
+     - 1.0098
    * - slow_cold
-     - 95.93
+     - 95.92
      - 95.87
      - 1.0006
      - 1.0097
@@ -151,7 +151,7 @@ copy and the bandpass pin. n1 is the bandpass pin's noise referred to x1,
 because the bias lines feed x1 and the pin's balance source alike and their
 noise partly cancels at the pin. n2 is what is left at y2 once the copied
 noise of y1 is taken away, with the shot noise of each Q4 counted where it
-goes. The model's 2 ms record is integrated over 30 to 300 kHz.
+goes. The model's 1.5 ms record is integrated over 30 to 300 kHz.
 
 .. list-table:: Bandpass output noise, 30 to 300 kHz, tt, extracted core
    :header-rows: 1
@@ -159,18 +159,18 @@ goes. The model's 2 ms record is integrated over 30 to 300 kHz.
    * - Source of the figure
      - Noise (nA rms)
    * - model with the .noise densities
-     - 0.856
+     - 0.843
    * - .noise of the whole transistor filter (a check, not a parameter)
      - 0.901
 
 The largest bandpass signal is taken at 1 % THD. The model's moving poles
-give a little over half the transistors' distortion (1.3 IB at 1 % in the
-model, where the transistors read 1.85 %), so the bench finds the
+give a little over half the transistors' distortion (1.28 IB at 1 % in the
+model, where the transistors read 1.79 %), so the bench finds the
 transistors' 1 % point from two tones, the model's limit and the amplitude
 that a THD in proportion to the amplitude predicts, and interpolates
 between them in log. The dynamic range is that signal
-(0.85 IB peak at tt) over the model's noise: 41.1 dB at tt, 41.2 dB at
-slow_cold and 41.2 dB at fast_hot against the 50 dB stretch row. Design note 21 names the sources and gives the reason
+(0.85 IB peak at tt) over the model's noise: 41.2 dB at tt, 41.2 dB at
+slow_cold and 41.4 dB at fast_hot against the 50 dB stretch row. Design note 21 names the sources and gives the reason
 why 50 dB is out of reach at this power.
 
 5. Tuning sweep and records
@@ -194,30 +194,30 @@ It runs outside CI. The table below is from that run, on the final tree.
      - 10.621
      - 10.624
      - 0.9997
-     - 0.089
+     - 0.088
      - 0.097
-     - 40.4
+     - 40.6
    * - 51.2 nA
-     - 33.139
+     - 33.138
      - 33.133
      - 1.0002
-     - 0.279
+     - 0.275
      - 0.300
-     - 40.7
+     - 40.9
    * - 162 nA
      - 103.84
      - 103.74
      - 1.0010
-     - 0.856
+     - 0.843
      - 0.901
-     - 41.1
+     - 41.2
    * - 512 nA
-     - 324.85
+     - 324.84
      - 323.94
      - 1.0028
-     - 2.53
+     - 2.49
      - 2.63
-     - 41.6
+     - 41.8
    * - 1.62 uA
      - 999.3
      - 988.9
@@ -229,7 +229,7 @@ It runs outside CI. The table below is from that run, on the final tree.
 The model follows the transistors within 0.3 % up to the 512 nA setting.
 The model's own 1 % THD point falls from 1.3 IB to 0.66 IB at 1 MHz, where
 the transistors read 0.78 IB, so there the model distorts more than the
-transistors. The dynamic range moves by 1.5 dB over two decades, as
+transistors. The dynamic range moves by 1.3 dB over two decades, as
 expected of a class-A log-domain filter whose noise and signal both follow
 IB.
 

@@ -1,9 +1,9 @@
 Bandpass dynamic range below the stretch row
 ============================================
 
-The model bench estimates the bandpass dynamic range at 41.1 dB at tt,
-41.2 dB at slow_cold and 41.2 dB at fast_hot (extracted core), against the
-50 dB stretch row. The noise over 30 to 300 kHz is 0.86 nA rms in the model
+The model bench estimates the bandpass dynamic range at 41.2 dB at tt,
+41.2 dB at slow_cold and 41.4 dB at fast_hot (extracted core), against the
+50 dB stretch row. The noise over 30 to 300 kHz is 0.84 nA rms in the model
 and 0.90 nA in a .noise run of the whole transistor filter at tt. The
 largest signal at 1 % THD is 0.85 IB peak at the bandpass pin.
 
@@ -54,8 +54,8 @@ the supply current, near 100 uW against the 18 uW row.
 
 The largest signal is set by distortion of second order, not by the
 class-A limit near 2 IB. The poles of the mirrors and cascodes move with
-the current they carry, so the THD grows with the amplitude (0.77 % at
-0.70 IB and 1.85 % at 1.31 IB at the pin, the two tones of the ``model``
+the current they carry, so the THD grows with the amplitude (0.79 % at
+0.71 IB and 1.79 % at 1.29 IB at the pin, the two tones of the ``model``
 bench at tt, extracted core). The model, whose every lag moves with its
 current, gives a little over half the transistors' THD at the same
 amplitude.

@@ -40,8 +40,8 @@ commit 11e77f8, on 8 cores, worst over the corners tt, slow_cold (ss,
 cell are simulated from their extracted layout and the other blocks from
 the schematic; the column View says "extracted core". The two model rows
 are from `signoff sim signoff/biquad.toml model` at each corner on the
-final tree, whose model bench runs shorter sweeps than that commit's; the
-figures moved by under 0.01 dB and 0.0001. The model is described in
+final tree, whose model bench runs shorter sweeps and a shorter noise
+record than that commit's. The model is described in
 `doc/model.rst`. The counter_flow rows place and route the counter with
 OpenROAD-flow-scripts at its own slow and fast corners
 (`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
@@ -64,7 +64,7 @@ cells alone.
 | loop_stability | at least 45 | 51.83 | deg | all | stability | extracted core | met |
 | startup | at most 100 | 41.5 | us | slow_cold | startup | extracted core | met |
 | model_agreement | 0.98 to 1.02 | 1.0006 to 1.0014 | | slow_cold, fast_hot | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 41.09 | dB | tt | model | model noise, extracted-core THD | missed (stretch) |
+| bp_dynamic_range | at least 50 | 41.17 | dB | slow_cold | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.137 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
@@ -93,6 +93,17 @@ class-A log-domain filter falls only with its capacitance
 (`doc/notes/21-dynamic-range.rst`). The highpass
 response peaks by about 2 dB near 800 kHz at the 100 kHz setting, from the
 local loop at x, although the function row at 1 MHz is met.
+
+Each planted fault below is a patch that `signoff run` applies to a copy of
+the project, and each must make its row fail. All four were caught at every
+corner where their row runs, in the clean-clone CI run of section 5.
+
+| Patch in `tests/faults/` | Configuration | Caught by |
+|---|---|---|
+| counter_glitch_filter | biquad | counter_bench, 4 failures (RTL) |
+| test_branch_open | biquad | osc_start, no start at tt, slow_cold and fast_hot |
+| integrator_unit_mistyped | core | LVS of the integrator, 63 Q1 against 65 Q4 units |
+| damping_units_dropped | core | gain_k, 1.130 to 1.132 at the three corners against 1.40 to 1.425 |
 
 Only SIGNOFF PASS is signed off. The last line of the sign-off run is
 currently SIGNOFF OPEN: every row and part still open is listed, with its
