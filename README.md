@@ -149,10 +149,16 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone with an empty HOME took 27 minutes of wall
-time (197 CPU minutes) on 8 cores and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF
-OPEN on `signoff/biquad.toml` (20 of 26 rows met, the rest on the pending
-list). Its spec stage took 24 minutes, most of it the 30 mismatch seeds of
-the test-mode bench, whose transients of the extracted core take 4 to 9
-minutes each with the solver tolerance they need (design note 19). The
-faults stage took 2.5 minutes and `signoff/core.toml` under half a minute.
+`bash .ci/run` in a fresh clone of commit e913bdc with an empty HOME took
+26.4 minutes of wall time on 8 cores and ended SIGNOFF PASS on
+`signoff/core.toml` and SIGNOFF OPEN on `signoff/biquad.toml` (24 of 26 rows
+met, the two test-mode mismatch rows on the pending list). pytest took 40 s
+(134 passed), the spec stage of `signoff/biquad.toml` 23 minutes and its
+faults stage 2.3 minutes. The spec stage is bound by throughput: its runs
+add up to about 220 job-minutes on eight slots, 44 % of them the 30
+mismatch seeds of the test-mode bench, 5 % the model bench and under 1 %
+the counter flow. The same run of commit db71439, whose code is the same,
+took 31.6 minutes 45 minutes earlier, with each job 1.3 to 1.7 times slower
+than in the later run, so the wall time follows the load of the host. A run
+of commit 9634892, which still planted the damping fault in the biquad
+configuration, took 37.9 minutes.
