@@ -34,7 +34,7 @@ PROBES = {
 # outer loop is open from 10 Hz up and each block keeps the bias it has in
 # the filter.
 BREAKS = {
-    "lpx": ("xgain", "lpx", """
+    "lpx": ({("xgain", "lpx")}, """
 hny1   ny1 0 vo1 1
 hny2   ny2 0 vo2 1
 hnf    nf 0 vlpx 1
@@ -43,10 +43,10 @@ vlpx   lpxc lpxq 0
 rterm  lpxc lpxr {rterm}
 cbreak lpxr 0 1
 """),
-    "none": ("xgain", "lpx", """
+    "none": ({("xgain", "lpx")}, """
 vlpx   lpx lpxq 0
 """),
-    "c2": ("xgain", "c2", """
+    "c2": ({("xgain", "c2"), ("xgain", "lpx")}, """
 lbreak c2 c2q 1e9
 cbreak c2q c2ac 1
 vc2ac  c2ac 0 dc 0 ac 1
@@ -77,7 +77,7 @@ def _port_names():
 
 def open_loop_cell(opened):
     """The biquad subcircuit with probes at its cell ports and the outer loop open."""
-    instance_at, port_at, elements = BREAKS[opened]
+    parted, elements = BREAKS[opened]
     text = (ROOT / "cells" / "biquad.sp").read_text()
     ports, cards = subcircuits(text)["biquad"]
     cell_ports = _port_names()
@@ -89,10 +89,8 @@ def open_loop_cell(opened):
             if (instance, port) in PROBES:
                 net, _ = PROBES[(instance, port)]
                 words[position] = f"{net}q"
-            elif (instance, port) == (instance_at, port_at):
+            elif (instance, port) in parted:
                 words[position] = f"{port}q"
-            elif (instance, port) == ("xgain", "lpx"):
-                words[position] = "lpxq"
         new_cards.append(" ".join(words))
     probes = [f"{source} {net} {net}q 0" for net, source in PROBES.values()]
     return "\n".join([f".subckt biquad_open {' '.join(ports)}", *new_cards, *probes,

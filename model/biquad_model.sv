@@ -86,7 +86,6 @@ module biquad_model #(
     void'($value$plusargs("model_seed=%d", seed));
   end
 
-
   function automatic real clip(input real signal, input real floor);
     return (signal < floor) ? floor : signal;
   endfunction
