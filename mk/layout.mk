@@ -14,10 +14,12 @@ LAYOUT_GDS    := build/gds/integrator.gds build/gds/gain_cell.gds
 # ----------------------------------------------------------------------------
 layout: $(LAYOUT_GDS)
 
-# one run writes both cells
+# One run writes both cells. The kit's PCell loader writes and deletes a
+# fixed file name in the temporary folder, so every build gets its own, or
+# two builds at once (the fault copies) race on it.
 $(LAYOUT_GDS) &: $(LAYOUT_SCRIPT)
-	@mkdir -p build/gds
-	$(LAYOUT_PYTHON) $(LAYOUT_SCRIPT) build/gds
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(abspath build/tmp) $(LAYOUT_PYTHON) $(LAYOUT_SCRIPT) build/gds
 
 # ----------------------------------------------------------------------------
 # Datasheet plots from the last sign-off run, the core layout among them
