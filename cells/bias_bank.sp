@@ -24,12 +24,13 @@ xs  out sw d vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * scmp      IB sink feeding the comparator bias
 * px1l      2 IB source at x1 balancing the lowpass copy
 * px1d      k 2 IB source balancing the damping copy
-* pbp       k 2 IB source balancing the bandpass pin copy
+* sbp       k 2 IB sink balancing the bandpass pin branch
+* sbh       sink of the highpass line follower
 * vcn       cascode gate, Q4 collectors at the level of x
 * vcnl      cascode gate, copy collectors near 1 Vbe
 * vcp       PMOS cascode gate
 .subckt bias_bank ibias trim4 trim3 trim2 trim1 trim0
-+ sb1 sc1 sb2 sc2 sx2 slp scf stest scmp px1l px1d pbp
++ sb1 sc1 sb2 sc2 sx2 slp scf stest scmp px1l px1d sbp sbh
 + vcn vcnl vcp vcr vdd vss
 
 * reference diode at the pin, 200 units for a 0.5-unit trim step
@@ -47,12 +48,12 @@ xtb4  ntr ibias trim4 vdd vss trim_branch units=48
 xnref ntr ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwtr  ntr vss 20f
 
-* Integrator sinks. The base line takes half the capacitor line's current,
-* as Q2 has half the area of Q3. The units are kept small because the gate
-* line charges from IB alone at power-up.
-xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Integrator sinks, every follower at the density of Q3 (1.2 IB in 72
+* units). b1 feeds 64 follower units and b2 24. The units are kept small
+* because the gate line charges from IB alone at power-up.
+xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * removal and auxiliary sinks
@@ -61,6 +62,8 @@ xslp  slp   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u p
 xscf  scf   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xstst stest ntr vss vss sg13_hv_nmos w=2u l=8u m=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xscmp scmp  ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xssh  sbh   ntr vss vss sg13_hv_nmos w=2u l=8u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xssbp sbp   ntr vss vss sg13_hv_nmos w=2u l=8u m=45 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS source line, five units of IB/5
 xnvbp vbp ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -71,10 +74,9 @@ cwbp  vbp vss 20f
 xnvcp vcp ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpvcp vcp vcp vdd vdd sg13_hv_pmos w=1u l=30u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascoded sources in units of IB/5, k 2 IB rounded to 14 units
+* cascoded sources in units of IB/5, k 2 IB = 15 units
 xpx1l px1l vbp vcp vdd psource units=10
-xpx1d px1d vbp vcp vdd psource units=14
-xppbp pbp  vbp vcp vdd psource units=14
+xpx1d px1d vbp vcp vdd psource units=15
 
 * Cascode gates referred to ground, from stacks of the devices they bias.
 * vcn puts the Q4 collectors about 90 mV above x at tt, an Early error near
@@ -104,7 +106,7 @@ cwq3  nq3 vss 10f
 cwcn  vcn vss 20f
 cwcl  vcnl vss 20f
 
-* vcr follower for the 4 IB of follower collectors
+* vcr follower for the 4.9 IB of follower collectors
 xnvcr vdd vcn vcr vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 cwcr  vcr vss 50f
 .ends bias_bank

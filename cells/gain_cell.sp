@@ -1,8 +1,10 @@
 * ----------------------------------------------------------------------------
-* gain_cell.sp   Damping gain k and npn copies of both integrators
+* gain_cell.sp   Damping gain k, b1 followers and npn copies
 * ----------------------------------------------------------------------------
 * k is the ratio of separately drawn emitter units sharing the capacitor line
-* c1 with the 64 units of Q4 in integrator 1.
+* c1 with the 64 units of Q4 in integrator 1. Nothing but Q1 and the
+* followers sits on b1, whose pole is the first one that blockers far above
+* f0 see.
 
 * ---- eight copy units -----------------------------------------------------
 .subckt copy_row8 c b e vss
@@ -16,19 +18,6 @@ xu6 c b e vss npn13G2 Nx=1 selft=0
 xu7 c b e vss npn13G2 Nx=1 selft=0
 .ends copy_row8
 
-* ---- nine damping units ---------------------------------------------------
-.subckt gain_row9 c b e vss
-xu0 c b e vss npn13G2 Nx=1 selft=0
-xu1 c b e vss npn13G2 Nx=1 selft=0
-xu2 c b e vss npn13G2 Nx=1 selft=0
-xu3 c b e vss npn13G2 Nx=1 selft=0
-xu4 c b e vss npn13G2 Nx=1 selft=0
-xu5 c b e vss npn13G2 Nx=1 selft=0
-xu6 c b e vss npn13G2 Nx=1 selft=0
-xu7 c b e vss npn13G2 Nx=1 selft=0
-xu8 c b e vss npn13G2 Nx=1 selft=0
-.ends gain_row9
-
 * ---- four pin units -------------------------------------------------------
 .subckt pin_row4 c b e vss
 * Nx = 4 units, four unit areas each with less junction per area
@@ -41,39 +30,50 @@ xu3 c b e vss npn13G2 Nx=4 selft=0
 * ---- gain cell ------------------------------------------------------------
 * c1, b1  capacitor and base lines of integrator 1
 * c2      capacitor line of integrator 2
+* x1      input sum of integrator 1
+* bh      base line of the highpass copy
 * d       damping copy k (2 IB + V) into x1
-* bp      bandpass pin copy, same area as the damping copy
 * hp      Q1 copy of integrator 1 for the highpass pin
 * lpx     Q4 copy of integrator 2, the lowpass feedback into x1
-.subckt gain_cell c1 b1 c2 d bp hp lpx vss
-* damping copy, 90 units against 64 for k = 1.406 (Q = 0.711)
-xd0 d c1 vss vss gain_row9
-xd1 d c1 vss vss gain_row9
-xd2 d c1 vss vss gain_row9
-xd3 d c1 vss vss gain_row9
-xd4 d c1 vss vss gain_row9
-xd5 d c1 vss vss gain_row9
-xd6 d c1 vss vss gain_row9
-xd7 d c1 vss vss gain_row9
-xd8 d c1 vss vss gain_row9
-xd9 d c1 vss vss gain_row9
+.subckt gain_cell c1 b1 c2 x1 bh d hp lpx vcr vss
+* damping copy, 96 units against 64 for k = 1.5 (Q = 0.707 with the loop's
+* excess phase)
+xd0  d c1 vss vss copy_row8
+xd1  d c1 vss vss copy_row8
+xd2  d c1 vss vss copy_row8
+xd3  d c1 vss vss copy_row8
+xd4  d c1 vss vss copy_row8
+xd5  d c1 vss vss copy_row8
+xd6  d c1 vss vss copy_row8
+xd7  d c1 vss vss copy_row8
+xd8  d c1 vss vss copy_row8
+xd9  d c1 vss vss copy_row8
+xd10 d c1 vss vss copy_row8
+xd11 d c1 vss vss copy_row8
 
-* bandpass pin copy, 22 Nx = 4 units and two Nx = 1 units for 90 unit areas
-xp0 bp c1 vss vss pin_row4
-xp1 bp c1 vss vss pin_row4
-xp2 bp c1 vss vss pin_row4
-xp3 bp c1 vss vss pin_row4
-xp4 bp c1 vss vss pin_row4
-xp5a bp c1 vss vss npn13G2 Nx=4 selft=0
-xp5b bp c1 vss vss npn13G2 Nx=4 selft=0
-xp5c bp c1 vss vss npn13G2 Nx=1 selft=0
-xp5d bp c1 vss vss npn13G2 Nx=1 selft=0
+* Second follower of b1, 40 units at 0.67 IB beside the 24 of Q2. With
+* 1.07 IB on b1 the two-tone product at f0 from 8 f0 and 9 f0 fell by 10 dB.
+xqb0 vcr x1 b1 vss copy_row8
+xqb1 vcr x1 b1 vss copy_row8
+xqb2 vcr x1 b1 vss copy_row8
+xqb3 vcr x1 b1 vss copy_row8
+xqb4 vcr x1 b1 vss copy_row8
 
 * highpass copy of Q1, 16 Nx = 4 units, same area as Q1
-xh0 hp b1 vss vss pin_row4
-xh1 hp b1 vss vss pin_row4
-xh2 hp b1 vss vss pin_row4
-xh3 hp b1 vss vss pin_row4
+xh0 hp bh vss vss pin_row4
+xh1 hp bh vss vss pin_row4
+xh2 hp bh vss vss pin_row4
+xh3 hp bh vss vss pin_row4
+
+* follower of the highpass line, 64 units at the density of Q2
+xqh0 vcr x1 bh vss copy_row8
+xqh1 vcr x1 bh vss copy_row8
+xqh2 vcr x1 bh vss copy_row8
+xqh3 vcr x1 bh vss copy_row8
+xqh4 vcr x1 bh vss copy_row8
+xqh5 vcr x1 bh vss copy_row8
+xqh6 vcr x1 bh vss copy_row8
+xqh7 vcr x1 bh vss copy_row8
 
 * lowpass feedback copy, 64 units like Q4 of integrator 2
 xl0 lpx c2 vss vss copy_row8
@@ -85,7 +85,6 @@ xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
 
-* c2 balance: 116 more units sit on c1 than on c2, about 0.39 pF of
-* junction, and without this plate Q reads 2 % high
-xcbal c2 vss cap_cmim w=16.1u l=16.1u
+* c2 balance: 32 more units sit on c1 than on c2, about 0.09 pF of junction
+xcbal c2 vss cap_cmim w=7.75u l=7.75u
 .ends gain_cell

@@ -4,11 +4,13 @@
 * The kit draws one area for every npn13G2 instance, so matched devices are
 * rows of separately drawn Nx = 1 units and never m= copies.
 *
-* Base currents cancel when the two followers run at equal density and carry
-* base lines in the ratio of their areas. Q3 has twice the area of Q2, and the
-* capacitor line of either integrator carries twice the unit area of its base
-* line (244 against 128 in integrator 1, 128 against 64 in integrator 2), so
-* the loss does not move with beta.
+* Q2 and Q3 run at equal density, so the loop ratio is exact at zero base
+* current. Base currents then leave a loss near (Ib/Isb - Ic/Isc)/beta, where
+* Ib and Ic are the collector currents hung on the base and capacitor lines.
+* Integrator 1, whose base line is driven by a second follower in the gain
+* cell for a fast b1, loses 2.1/beta. Integrator 2, whose Q2 runs at 0.4 IB,
+* gains 1.7/beta. Only their sum reaches the damping and the test-mode
+* growth, and it stays near 0.5/beta at every corner.
 
 * ---- eight matched units --------------------------------------------------
 .subckt npn_row8 c b e vss
@@ -35,26 +37,38 @@ xr6 c b e vss npn_row8
 xr7 c b e vss npn_row8
 .ends npn_array64
 
-* ---- 32 matched units -----------------------------------------------------
-.subckt npn_array32 c b e vss
+* ---- 72 matched units -----------------------------------------------------
+.subckt npn_array72 c b e vss
 xr0 c b e vss npn_row8
 xr1 c b e vss npn_row8
 xr2 c b e vss npn_row8
 xr3 c b e vss npn_row8
-.ends npn_array32
+xr4 c b e vss npn_row8
+xr5 c b e vss npn_row8
+xr6 c b e vss npn_row8
+xr7 c b e vss npn_row8
+xr8 c b e vss npn_row8
+.ends npn_array72
+
+* ---- 24 matched units -----------------------------------------------------
+.subckt npn_array24 c b e vss
+xr0 c b e vss npn_row8
+xr1 c b e vss npn_row8
+xr2 c b e vss npn_row8
+.ends npn_array24
 
 * ---- integrator -----------------------------------------------------------
 * x     input current sum, held at Vbe1 + Vbe2
-* b     base line of Q1, biased by an IB sink
-* c     capacitor node, base line of Q4, biased by an IB sink
+* b     base line of Q1, biased by a sink at the density of Q3
+* c     capacitor node, base line of Q4, biased by a 1.2 IB sink
 * o     Q4 collector, to the lossless feedback mirror
 .subckt integrator x b c o vcr vss
 * Q1 and Q4 at 2 IB, 64 units for 1.25 % area sigma
 xq1 x   b vss vss npn_array64
 xq4 o   c vss vss npn_array64
-* followers at equal density, Q3 at twice the area and current of Q2
-xq2 vcr x b vss npn_array32
-xq3 vcr x c vss npn_array64
+* followers at equal density, 0.4 IB in Q2 and 1.2 IB in Q3
+xq2 vcr x b vss npn_array24
+xq3 vcr x c vss npn_array72
 
 * 10 pF in four cap_cmim plates of 2.5 pF
 xc0 c vss cap_cmim w=40.78u l=40.78u
@@ -62,8 +76,8 @@ xc1 c vss cap_cmim w=40.78u l=40.78u
 xc2 c vss cap_cmim w=40.78u l=40.78u
 xc3 c vss cap_cmim w=40.78u l=40.78u
 
-* Lead from x to b. With the followers at the base lines' share of the
-* current, the b pole sits near 16 f0 and the highpass pin peaked 1.2 dB
-* at 1 MHz. The plate lets b follow x above the b pole.
+* Lead from x to b, so that b follows x above the pole of the base line.
+* Without it the lowpass pin stood 0.8 dB further above the second-order
+* response at 10 f0 (schematic, tt).
 xcxb b x cap_cmim w=11.55u l=11.55u
 .ends integrator

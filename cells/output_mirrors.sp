@@ -14,6 +14,12 @@ xp out1 g  vdd  vdd sg13_hv_pmos w=40u l=1u   as=13.6p ad=13.6p ps=80.68u pd=80.
 xc out  gc out1 vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends pbranch
 
+* ---- bandpass pin branch, k = 1.5 times pbranch -----------------------------
+.subckt pbranch_bp out g gc vdd
+xp out1 g  vdd  vdd sg13_hv_pmos w=60u l=1u   as=20.4p ad=20.4p ps=120.68u pd=120.68u
+xc out  gc out1 vdd sg13_hv_pmos w=60u l=0.5u as=20.4p ad=20.4p ps=120.68u pd=120.68u
+.ends pbranch_bp
+
 * ---- test-mode branch, 1/15 of pbranch --------------------------------------
 .subckt pbranch15 out g gc vdd
 xp out1 g  vdd  vdd sg13_hv_pmos w=2.66u l=1u   as=0.9p ad=0.9p ps=6u pd=6u
@@ -44,13 +50,14 @@ xp a on_b b vdd sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * x1, x2    input sums of the two integrators
 * d         damping copy from the gain cell
 * lpx       lowpass copy of integrator 2 for x1
-* hpc, bpc  npn pin copies
+* hpc       npn copy for the highpass pin
+* sbp       k 2 IB sink of the bandpass pin
 * cmp       comparator input
 * dnet      damping copy with its k 2 IB balance source
 * tnet      test branch with its 2 IB/15 sink
 * slp       2 IB sink of the lowpass pin
 * scf       2 IB sink of the comparator feed
-.subckt output_mirrors o1 o2 x1 x2 d lpx hpc bpc ilp ibp ihp cmp
+.subckt output_mirrors o1 o2 x1 x2 d lpx hpc sbp ilp ibp ihp cmp
 + dnet tnet slp scf test comp_en vcn vcnl vcp vcr vdd vss
 
 * mode logic, two stages so both polarities switch at one threshold
@@ -59,16 +66,23 @@ xidel  test_b  test_d vdd vss inverter
 xicomp comp_en comp_b vdd vss inverter
 xicdel comp_b  comp_d vdd vss inverter
 
-* ---- integrator 1: lossless feedback, transfer, highpass, test -------------
+* ---- integrator 1: lossless feedback, transfer, pins, test -----------------
+* The bandpass pin is a PMOS copy of the m1a line. An npn copy on c1 would
+* add 2.8 IB of base current to the capacitor line and slow b1.
 xn1a m1a vcn o1 vss ncasc
 xm1a m1a m1a vcp vdd pbranch
 xf1a x1  m1a vcp vdd pbranch
 xt1a x2  m1a vcp vdd pbranch
 xh1a ihp m1a vcp vdd pbranch
+xb1a ibp m1a vcp vdd pbranch_bp
 xs1a tnet m1a vcp vdd pbranch15
 cw1a m1a vss 40f
 
 * ---- integrator 2: lossless feedback, lowpass pin, comparator feed ---------
+* A 1 pF plate on x2 slows the local loop at x2 below the pole of b2, so
+* integrator 2 shows no lead above f0. Without it the lowpass pin stood
+* 2.5 dB further above the second-order response at 10 f0 (schematic, tt).
+xcx2 x2 vss cap_cmim w=25.8u l=25.8u
 xn2  m2  vcn o2 vss ncasc
 xm2  m2  m2  vcp vdd pbranch
 xf2  x2  m2  vcp vdd pbranch
@@ -103,7 +117,7 @@ xcfs cmp comp_b cfp vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 xcfn cmp comp_d scf vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- pin cascodes for the npn copies ------------------------------------------
-xnb  ibp vcnl bpc vss ncasc
+xnb  ibp vcnl sbp vss ncasc
 xnh  ihp vcnl hpc vss ncasc
 xnlp ilp vcnl slp vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends output_mirrors
