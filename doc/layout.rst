@@ -19,14 +19,16 @@ spine carries its port label on Metal4 at its top end. The substrate ring of
 the PCell has no contacts of its own, so the top and bottom of every ring are
 contacted to Metal1 rails, which a Metal1 bar under the vss spine joins.
 
-The spine of x is placed next to the array, and in the gain cell the spines
-of d and lpx are, because both join x1 in the filter. In the integrator the
-four 2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
+The spine of x is placed next to the array in the integrator, and the
+spine of x1 is placed there in the gain cell, followed by d and lpx, which
+join x1 through their cascodes in the filter. In the integrator the four
+2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
 0.2 pF plate from x to b sits below the block, and the gain cell carries a
-0.39 pF plate on c2 left of its spines.
-``doc/plots/core_layout.png`` shows both cells (``make plots``).
+0.09 pF plate (7.75 um square) on c2 left of its spines.
+``doc/plots/core_layout.png`` shows both cells. It is written by
+``doc/plot_layout.py`` from ``build/gds``, which ``make plots`` also runs.
 
 .. image:: plots/core_layout.png
    :width: 100%
@@ -34,8 +36,8 @@ and their bottom plates are joined on Metal5 and taken to the vss spine. A
 2 Cells
 -------
 
-The two cells have the sizes and contents below. Every npn13G2 substrate is
-on vss.
+The two cells have the sizes and contents below, as written by
+``make layout``. Every npn13G2 substrate is on vss.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +53,10 @@ on vss.
      - 224 npn13G2 Nx = 1, 5 cap_cmim
      - 64 Nx = 1
    * - gain_cell
-     - 161.2 x 125.9
-     - 20,290
-     - 156 npn13G2 Nx = 1, 38 npn13G2 Nx = 4, 1 cap_cmim
-     - 42 Nx = 1, 22 Nx = 4
+     - 156.9 x 154.3
+     - 24,204
+     - 264 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
+     - 60 Nx = 1, 14 Nx = 4
 
 The ports are labelled on the spines with the names below.
 
@@ -66,19 +68,20 @@ The ports are labelled on the spines with the names below.
    * - integrator
      - x, b, o, vcr, vss, c
    * - gain_cell
-     - d, lpx, c1, c2, b1, bp, hp, vss
+     - x1, d, lpx, c1, c2, b1, bh, hp, vcr, vss
 
 3 Centroid pattern
 ------------------
 
 The unit arrays are interleaved by row. Every plan is symmetric under a half
 turn about the centre of its array, so each device has its centroid there,
-and a dummy unit closes both ends of every row. A checkerboard of Q1 and Q4
-units was drawn first. It put x beside o and b beside c in every row and gave
-223 fF of wiring on x, against 171 fF for the row pattern below.
+and a dummy unit closes both ends of every row. Rows of Q1 and Q4 keep x
+away from o and b away from c, which a checkerboard of Q1 and Q4 units would
+put side by side in every row.
 
 The integrator has the rows below, from top to bottom (``-`` is a dummy, the
-digits name Q1 to Q4).
+digits name Q1 to Q4). Q2 takes the middle twelve units of two follower
+rows, so those two rows carry both emitter lines.
 
 .. code-block:: text
 
@@ -88,10 +91,10 @@ digits name Q1 to Q4).
    -1111111111111111-
    -4444444444444444-
    -3333333333333333-      Q3   (vcr, x, c)
-   -2222222222222222-      Q2   (vcr, x, b)
+   -3322222222222233-      Q2   (vcr, x, b) between Q3 units
    -3333333333333333-
    -3333333333333333-
-   -2222222222222222-
+   -3322222222222233-
    -3333333333333333-
    -4444444444444444-
    -1111111111111111-
@@ -99,9 +102,39 @@ digits name Q1 to Q4).
    -4444444444444444-
    ------------------      dummy row
 
-The gain cell has an Nx = 1 block over an Nx = 4 block. D is the damping copy
-(d, c1, vss), L the lowpass feedback copy (lpx, c2, vss), P the bandpass copy
-(bp, c1, vss) and H the highpass copy (hp, b1, vss).
+The gain cell has an Nx = 1 block over an Nx = 4 block, with the letters
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Letter
+     - Device
+     - Collector, base, emitter
+     - Units
+   * - D
+     - damping copy
+     - d, c1, vss
+     - 96 Nx = 1
+   * - L
+     - lowpass feedback copy
+     - lpx, c2, vss
+     - 64 Nx = 1
+   * - B
+     - second follower of b1
+     - vcr, x1, b1
+     - 40 Nx = 1
+   * - F
+     - follower of the highpass line
+     - vcr, x1, bh
+     - 64 Nx = 1
+   * - H
+     - highpass copy
+     - hp, bh, vss
+     - 16 Nx = 4
+
+The copies D and L take the outer rows of the Nx = 1 block and the followers
+the inner rows. The middle row holds the last eight B units between dummies.
 
 .. code-block:: text
 
@@ -110,17 +143,21 @@ The gain cell has an Nx = 1 block over an Nx = 4 block. D is the damping copy
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
-   -DDDDDD-P-DDDDDDD-
-   -DDDDDDD-P-DDDDDD-
-   -LLLLLLLLLLLLLLLL-
+   -DDDDDDDDDDDDDDDD-
+   -FFFFFFFFFFFFFFFF-
+   -BBBBBBBBBBBBBBBB-
+   -FFFFFFFFFFFFFFFF-
+   -----BBBBBBBB-----
+   -FFFFFFFFFFFFFFFF-
+   -BBBBBBBBBBBBBBBB-
+   -FFFFFFFFFFFFFFFF-
    -DDDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDDD-
-   -PHPHPHPP-              Nx = 4
-   -HPHPHPHP-
-   --PHPPHP--
-   -PHPHPHPH-
-   -PPHPHPHP-
+   -LLLLLLLLLLLLLLLL-
+   -DDDDDDDDDDDDDDDD-
+   -HHHHHHHH-              Nx = 4
+   -HHHHHHHH-
    ----------
 
 4 Verification
@@ -128,10 +165,7 @@ The gain cell has an Nx = 1 block over an Nx = 4 block. D is the damping copy
 
 The figures of this section are from the extracted layout, made by
 ``signoff run signoff/core.toml`` on the tree of this landing, unless the
-schematic is named. That run signed both cells off (SIGNOFF PASS) in under
-half a minute. The per-net table below is from the first drawing, before
-the x to b plate of the integrator and the c2 balance plate of the gain
-cell were added.
+schematic is named. That run signed both cells off (SIGNOFF PASS) in 21 s.
 
 The checks gave the results below.
 
@@ -145,17 +179,15 @@ The checks gave the results below.
      - 0 errors
      - 0 errors
    * - LVS, Magic and netgen, shorted dummies dropped
-     - devices and 6 ports match
-     - devices and 8 ports match
+     - 229 devices and 6 ports match
+     - 281 devices and 10 ports match
    * - extracted wiring, capacitance only
-     - 564 fF
-     - 638 fF
+     - 585 fF
+     - 749 fF
 
 The extraction gives each net the wiring capacitance below, to all other
-nets together. The schematic carried the estimates in the last column until
-the layout replaced them. Note that x itself carries 171 fF against the
-30 fF estimated. The wiring of d and lpx sits on the sources of their NMOS
-cascodes, not on x1.
+nets together. Node x carries 185 fF, of which 103 fF is to vss. The wiring
+of d and lpx sits on the sources of their NMOS cascodes, not on x1.
 
 .. list-table::
    :header-rows: 1
@@ -163,55 +195,31 @@ cascodes, not on x1.
    * - Cell
      - Net
      - Extracted (fF)
-     - Former estimate (fF)
    * - integrator
-     - x
-     - 171
-     - 30
-   * - integrator
-     - b
-     - 122
-     - 20
-   * - integrator
-     - c
-     - 199
-     - 40
-   * - integrator
-     - o
-     - 81
-     - 15
+     - x, b, c, o
+     - 185, 136, 235, 82
    * - integrator
      - vcr
-     - 114
-     - none
+     - 116
    * - gain_cell
-     - d
-     - 111
-     - 20
+     - x1, b1, bh
+     - 124, 80, 147
    * - gain_cell
-     - lpx
-     - 83
-     - 15
+     - d, lpx, hp
+     - 119, 87, 61
    * - gain_cell
-     - bp
-     - 115
-     - 10
-   * - gain_cell
-     - hp
-     - 94
-     - 10
-   * - gain_cell
-     - c1, c2, b1
-     - 191, 84, 92
-     - none
+     - c1, c2, vcr
+     - 121, 94, 137
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x
-with 2 IB and sinks IB/2 from b and IB from c (IB = 162 nA), and reads the
--3 dB corner of the lossy response at o. ``benches/core_gain.sp`` drives c1,
-c2 and b1 from diode-connected 64-unit replicas at 2 IB, holds the copy
-collectors at 1.3 V and reads k as the current of d over that of the c1
-replica. The rows gave the figures below.
+with 2 IB and sinks IB from c and IB/3 from b (IB = 162 nA), so that Q2 runs
+at the density of Q3, and reads the -3 dB corner of the lossy response at o.
+``benches/core_gain.sp`` drives c1, c2 and bh from diode-connected 64-unit
+replicas at 2 IB, holds x1 and b1 at ground so that the followers stay off,
+holds the copy collectors at 1.3 V and reads k as the current of d over that
+of the c1 replica. The rows gave the figures below. The schematic column is
+from the same decks run by hand at tt on the schematic cells.
 
 .. list-table::
    :header-rows: 1
@@ -224,22 +232,57 @@ replica. The rows gave the figures below.
      - Schematic, tt
    * - integrator_corner (kHz)
      - 85 to 100
-     - 93.7
-     - 94.5
-     - 90.0
-     - 94.8
+     - 94.7
+     - 95.5
+     - 90.9
+     - 95.8
    * - gain_k
-     - 1.40 to 1.425
-     - 1.4129
-     - 1.4121
-     - 1.4153
-     - 1.4129
+     - 1.500 to 1.515
+     - 1.5071
+     - 1.5062
+     - 1.5088
+     - 1.5071
 
-The same decks print the low-frequency gain of the lossy integrator (1.012,
-1.013 and 1.014) and the copy ratios hp over the b1 replica (1.004 to 1.005)
-and lpx over the c2 replica (1.004 to 1.006). The extracted netlist lists each
-Nx = 4 unit of the bandpass copy as four Nx = 1 devices, so bp over d reads
-exactly 1 there, against 0.9996 on the schematic.
+The same decks print the low-frequency gain of the lossy integrator (1.020,
+1.024 and 1.021). It sits above one because the base current of Q1 takes a
+larger share of the small Q2 current than the base current of Q4 takes of
+Q3. The copy ratios read 1.004 to 1.005 for hp over the bh replica and
+1.004 to 1.006 for lpx over the c2 replica.
 
-The planted fault ``tests/faults/integrator_unit_mistyped.patch`` types one
-unit of a Q1 row as Q4. LVS catches it, with 63 Q1 units against 65 Q4 units.
+The limits of both rows were checked against variants of the extracted
+netlists run by hand at the three corners. They gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Row
+     - Range over the corners
+   * - one c plate removed
+     - integrator_corner
+     - 121 to 128 kHz
+   * - 1.5 pF added on c
+     - integrator_corner
+     - 78 to 84 kHz
+   * - 95 damping units
+     - gain_k
+     - 1.491 to 1.493
+   * - 97 damping units
+     - gain_k
+     - 1.522 to 1.525
+
+The same run applied the two planted faults below to copies of the project,
+and both were caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - ``tests/faults/integrator_unit_mistyped.patch``
+     - one unit of a Q1 row typed as Q4
+     - LVS, 63 Q1 and 65 Q4 units against 64 each
+   * - ``tests/faults/damping_units_dropped.patch``
+     - 80 damping units in layout and schematic
+     - gain_k, 1.255 to 1.257 at the three corners

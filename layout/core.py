@@ -45,7 +45,7 @@ CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
 LEAD_SIDE    = 11.55   # x to b plate of the integrator, 0.2 pF
-BALANCE_SIDE = 16.1    # c2 balance plate of the gain cell, 0.39 pF
+BALANCE_SIDE = 7.75    # c2 balance plate of the gain cell, 0.09 pF
 
 
 def pitch(nx):
@@ -191,9 +191,10 @@ def spine_positions(order, left):
 # ----------------------------------------------------------------------------
 # Rows of Q1 (1) and Q4 (4) above and below the followers Q2 (2) and Q3 (3),
 # interleaved by row so that node x and the emitter lines b and c run only
-# where they are needed. Every plan is symmetric under a half turn about the
-# array centre, so each device has its centroid there. Dummy rows close the
-# array at the top and bottom.
+# where they are needed. Q2 fills the middle twelve units of two follower
+# rows, which then carry both emitter lines. Every plan is symmetric under a
+# half turn about the array centre, so each device has its centroid there.
+# Dummy rows close the array at the top and bottom.
 INTEGRATOR_PLAN = """
 ------------------
 -4444444444444444-
@@ -201,10 +202,10 @@ INTEGRATOR_PLAN = """
 -1111111111111111-
 -4444444444444444-
 -3333333333333333-
--2222222222222222-
+-3322222222222233-
 -3333333333333333-
 -3333333333333333-
--2222222222222222-
+-3322222222222233-
 -3333333333333333-
 -4444444444444444-
 -1111111111111111-
@@ -267,18 +268,25 @@ def integrator(layout):
 # Gain cell
 # ----------------------------------------------------------------------------
 # Nx = 1 block: rows of the damping copy (D) and the lowpass feedback copy
-# (L), whose collectors both join x1 in the filter, and two rows that carry
-# the single units of the bandpass copy (P). Nx = 4 block: bandpass copy (P)
-# and highpass copy (H) interleaved. Both plans are symmetric under a half
-# turn.
+# (L) at either end, whose collectors both join x1 in the filter, around the
+# followers of x1 onto b1 (B) and onto the highpass line bh (F). The middle
+# row holds the last eight B units between dummies. Nx = 4 block: the
+# highpass copy (H). Both plans are symmetric under a half turn.
 GAIN_PLAN_SINGLE = """
 ------------------
 -DDDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
--DDDDDD-P-DDDDDDD-
--DDDDDDD-P-DDDDDD-
+-DDDDDDDDDDDDDDDD-
+-FFFFFFFFFFFFFFFF-
+-BBBBBBBBBBBBBBBB-
+-FFFFFFFFFFFFFFFF-
+-----BBBBBBBB-----
+-FFFFFFFFFFFFFFFF-
+-BBBBBBBBBBBBBBBB-
+-FFFFFFFFFFFFFFFF-
+-DDDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
@@ -286,19 +294,17 @@ GAIN_PLAN_SINGLE = """
 """
 
 GAIN_PLAN_QUAD = """
--PHPHPHPP-
--HPHPHPHP-
---PHPPHP--
--PHPHPHPH-
--PPHPHPHP-
+-HHHHHHHH-
+-HHHHHHHH-
 ----------
 """
 
 GAIN_DEVICES = {
     "D": ("d",   "c1", "vss"),
     "L": ("lpx", "c2", "vss"),
-    "P": ("bp",  "c1", "vss"),
-    "H": ("hp",  "b1", "vss"),
+    "B": ("vcr", "x1", "b1"),
+    "F": ("vcr", "x1", "bh"),
+    "H": ("hp",  "bh", "vss"),
 }
 
 
@@ -306,7 +312,7 @@ def gain_cell(layout):
     sheet = Sheet(layout, "gain_cell")
     rows = [(plan, 1) for plan in GAIN_PLAN_SINGLE.split()]
     rows += [(plan, 4) for plan in GAIN_PLAN_QUAD.split()]
-    spines = spine_positions(["d", "lpx", "c1", "c2", "b1", "bp", "hp", "vss"], 0.0)
+    spines = spine_positions(["x1", "d", "lpx", "c1", "c2", "b1", "bh", "hp", "vcr", "vss"], 0.0)
     bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0)
     draw_spines(sheet, spines, 0.0, bottom)
 
