@@ -17,7 +17,7 @@ foreach setting 1.62n 16.2n 32.4n 81n 162n 324n 810n 1.62u
   reset
   op
   ac dec 60 10 30meg
-  wrdata tuning_$setting i(vldbp) i(vldlp)
+  wrdata tuning_$setting i(vldbp) i(vldlp) i(vldhp)
   destroy all
 end
 .endc

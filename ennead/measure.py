@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -381,6 +382,109 @@ def gain_db(ratio):
     if not math.isfinite(magnitude) or magnitude == 0:
         raise MeasureError(f"gain: ratio {ratio!r} has no finite dB value")
     return 20 * math.log10(magnitude)
+
+
+# ----------------------------------------------------------------------------
+# Stopband against the second-order response
+# ----------------------------------------------------------------------------
+
+KINDS = ("lowpass", "bandpass", "highpass")
+BAND  = (0.1, 10.0)
+
+
+def ideal_response(freq, kind, f0, q):
+    """Second-order response of unit passband gain, centre f0 in Hz."""
+    if kind not in KINDS:
+        raise MeasureError(f"ideal: kind {kind!r} is not one of {', '.join(KINDS)}")
+    freq = _real_vector(np.atleast_1d(freq), "ideal frequency")
+    f0 = _positive(f0, "ideal f0")
+    q = _positive(q, "ideal q")
+
+    s = 1j * freq / f0
+    denominator = 1 + s / q + s * s
+    numerator = {"lowpass": 1, "bandpass": s / q, "highpass": s * s}[kind]
+    return numerator / denominator
+
+
+@dataclass(frozen=True)
+class Stopband:
+    """Pin level against the ideal response of the same f0 and Q."""
+
+    levels: dict        # multiple of f0: (measured dB, ideal dB)
+    excess_db: float    # largest measured minus ideal dB over the band
+    excess_at: float    # where that lies, as a multiple of f0
+
+
+def _multiples(values):
+    try:
+        values = list(values)
+    except TypeError:
+        raise MeasureError(f"stopband: multiples {values!r} are not a list") from None
+    if not values:
+        raise MeasureError("stopband: no multiples of f0 asked")
+    return [_positive(value, "stopband multiple") for value in values]
+
+
+def stopband(freq, response, kind, f0, q, multiples=(5, 10)):
+    """Level of a pin at multiples of f0 and its worst excess over the ideal.
+
+    The ideal is the second-order response of the kind given with the
+    measured f0 and Q and unit passband gain, so a passband gain error of
+    the pin shows in the excess as well. The excess is taken at every sweep
+    point from 0.1 f0 to 10 f0 and at both band edges.
+    """
+    if kind not in KINDS:
+        raise MeasureError(f"stopband: kind {kind!r} is not one of {', '.join(KINDS)}")
+    freq, response = _frequency_sweep(freq, response, kind)
+    f0 = _positive(f0, "stopband f0")
+    q = _positive(q, "stopband q")
+    multiples = _multiples(multiples)
+    if np.any(response == 0):
+        raise MeasureError(f"{kind}: response is zero at some frequency")
+
+    # coverage
+    low, high = BAND[0] * f0, BAND[1] * f0
+    wanted = [low, high] + [m * f0 for m in multiples]
+    tolerance = 1e-9 * f0
+    if min(wanted) < freq[0] - tolerance or max(wanted) > freq[-1] + tolerance:
+        raise MeasureError(
+            f"{kind}: sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz does not cover "
+            f"{min(wanted):.6g} to {max(wanted):.6g} Hz around f0 = {f0:.6g} Hz")
+
+    log_freq = np.log10(freq)
+    level = 20 * np.log10(np.abs(response))
+
+    def level_at(at):
+        return float(np.interp(math.log10(at), log_freq, level))
+
+    # band points
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [high]))
+    measured = np.concatenate(([level_at(low)], level[inside], [level_at(high)]))
+
+    # The response must be closest to the ideal of its own kind. A vector
+    # handed in under the wrong kind would otherwise give a large excess
+    # that reads as a circuit fault.
+    spread = {}
+    for other in KINDS:
+        ideal = 20 * np.log10(np.abs(ideal_response(points, other, f0, q)))
+        spread[other] = float(np.sqrt(np.mean((measured - ideal) ** 2)))
+    closest = min(spread, key=spread.get)
+    if closest != kind:
+        raise MeasureError(
+            f"{kind}: response lies closer to a {closest} ({spread[closest]:.3g} dB rms) "
+            f"than to a {kind} ({spread[kind]:.3g} dB rms)")
+
+    ideal = 20 * np.log10(np.abs(ideal_response(points, kind, f0, q)))
+    excess = measured - ideal
+    worst = int(np.argmax(excess))
+
+    levels = {}
+    for multiple in multiples:
+        at = multiple * f0
+        reference = 20 * math.log10(abs(ideal_response(at, kind, f0, q)[0]))
+        levels[multiple] = (level_at(at), reference)
+    return Stopband(levels, float(excess[worst]), float(points[worst] / f0))
 
 
 # ----------------------------------------------------------------------------

@@ -20,6 +20,7 @@ from ennead.measure import (
     periods,
     read_wrdata,
     rising_edges,
+    stopband,
     thd_percent,
     tone_amplitude,
     worst_from_nominal,
@@ -153,6 +154,182 @@ def test_gain_db():
 
 
 # ----------------------------------------------------------------------------
+# Stopband against the second-order response
+# ----------------------------------------------------------------------------
+
+WIDE_SWEEP = np.logspace(0.0, 7.0, 701)
+BUTTERWORTH = 1 / math.sqrt(2)
+
+
+def section(freq, kind, f0, q, zero=None, gain=1.0):
+    """Second-order pin response, with an optional real zero at zero Hz."""
+    s = 1j * freq / f0
+    numerator = {"lowpass": 1, "bandpass": s / q, "highpass": s * s}[kind]
+    response = gain * numerator / (1 + s / q + s * s)
+    if zero is not None:
+        response = response * (1 + 1j * freq / zero)
+    return response
+
+
+def butterworth_db(kind, x):
+    # |H| of the three outputs at Q = 1/sqrt(2), x = f/f0
+    magnitude = {"lowpass": 1.0, "bandpass": math.sqrt(2) * x, "highpass": x * x}[kind]
+    return 20 * math.log10(magnitude / math.sqrt(1 + x ** 4))
+
+
+@pytest.mark.parametrize("kind", ["lowpass", "bandpass", "highpass"])
+@pytest.mark.parametrize("f0, q", [(100e3, BUTTERWORTH), (12.3e3, 1.7), (870e3, 0.5)])
+def test_stopband_exact_section(kind, f0, q):
+    response = section(WIDE_SWEEP, kind, f0, q)
+    result = stopband(WIDE_SWEEP, response, kind, f0, q)
+    assert result.excess_db == pytest.approx(0.0, abs=1e-3)
+    for measured, ideal in result.levels.values():
+        assert measured == pytest.approx(ideal, abs=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["lowpass", "bandpass", "highpass"])
+def test_stopband_butterworth_levels(kind):
+    response = section(WIDE_SWEEP, kind, 100e3, BUTTERWORTH)
+    result = stopband(WIDE_SWEEP, response, kind, 100e3, BUTTERWORTH, multiples=(0.5, 5, 10))
+    for x in (0.5, 5, 10):
+        measured, ideal = result.levels[x]
+        assert ideal == pytest.approx(butterworth_db(kind, x), abs=1e-9)
+        assert measured == pytest.approx(butterworth_db(kind, x), abs=1e-3)
+
+
+def test_stopband_known_levels():
+    # lowpass at 5 f0 is -27.97 dB and at 10 f0 -40.00 dB, bandpass -10.98 and -16.99 dB
+    lowpass = stopband(WIDE_SWEEP, section(WIDE_SWEEP, "lowpass", 100e3, BUTTERWORTH),
+                       "lowpass", 100e3, BUTTERWORTH)
+    bandpass = stopband(WIDE_SWEEP, section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH),
+                        "bandpass", 100e3, BUTTERWORTH)
+    assert lowpass.levels[5][1] == pytest.approx(-27.97, abs=0.01)
+    assert lowpass.levels[10][1] == pytest.approx(-40.00, abs=0.01)
+    assert bandpass.levels[5][1] == pytest.approx(-10.98, abs=0.01)
+    assert bandpass.levels[10][1] == pytest.approx(-16.99, abs=0.01)
+
+
+@pytest.mark.parametrize("kind", ["lowpass", "bandpass"])
+def test_stopband_added_zero(kind):
+    # a zero at 5 f0 lifts the pin by 10 log10(1 + (f/5 f0)^2), most at 10 f0
+    response = section(WIDE_SWEEP, kind, 100e3, BUTTERWORTH, zero=500e3)
+    result = stopband(WIDE_SWEEP, response, kind, 100e3, BUTTERWORTH)
+    assert result.excess_db == pytest.approx(10 * math.log10(5), abs=1e-3)
+    assert result.excess_at == pytest.approx(10.0)
+    measured, ideal = result.levels[5]
+    assert measured - ideal == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["lowpass", "highpass"])
+def test_stopband_q_doubled(kind):
+    # the pin peaks at f0 by the ratio of the two Q
+    response = section(WIDE_SWEEP, kind, 100e3, 2 * BUTTERWORTH)
+    result = stopband(WIDE_SWEEP, response, kind, 100e3, BUTTERWORTH)
+    assert result.excess_db == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert result.excess_at == pytest.approx(1.0, rel=0.01)
+
+
+def test_stopband_q_halved():
+    # the pin lies below the ideal everywhere, least so at the band edges
+    response = section(WIDE_SWEEP, "lowpass", 100e3, BUTTERWORTH / 2)
+    result = stopband(WIDE_SWEEP, response, "lowpass", 100e3, BUTTERWORTH)
+    assert result.excess_db == pytest.approx(10 * math.log10(1.0001 / 1.0601), abs=1e-3)
+    assert result.excess_db < 0
+
+
+@pytest.mark.parametrize("gain, excess", [(2.0, 6.0206), (0.5, -6.0206), (-1.0, 0.0)])
+def test_stopband_gain_error(gain, excess):
+    response = section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH, gain=gain)
+    result = stopband(WIDE_SWEEP, response, "bandpass", 100e3, BUTTERWORTH)
+    assert result.excess_db == pytest.approx(excess, abs=1e-3)
+
+
+def test_stopband_f0_halved():
+    # an f0 given at half its value leaves the lowpass 12 dB over the ideal at 10 f0
+    response = section(WIDE_SWEEP, "lowpass", 100e3, BUTTERWORTH)
+    result = stopband(WIDE_SWEEP, response, "lowpass", 50e3, BUTTERWORTH)
+    assert result.excess_db > 11
+
+
+def test_stopband_coarse_sweep():
+    freq = np.logspace(1.0, 7.0, 361)
+    response = section(freq, "bandpass", 100e3, BUTTERWORTH, zero=500e3)
+    result = stopband(freq, response, "bandpass", 100e3, BUTTERWORTH)
+    assert result.excess_db == pytest.approx(10 * math.log10(5), abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(20e3, 10e6), (1.0, 800e3)])
+def test_stopband_band_not_covered(low, high):
+    freq = WIDE_SWEEP[(WIDE_SWEEP >= low) & (WIDE_SWEEP <= high)]
+    response = section(freq, "lowpass", 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError, match="does not cover"):
+        stopband(freq, response, "lowpass", 100e3, BUTTERWORTH)
+
+
+def test_stopband_multiple_outside_sweep():
+    freq = WIDE_SWEEP[WIDE_SWEEP <= 1.5e6]
+    response = section(freq, "lowpass", 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError, match="does not cover"):
+        stopband(freq, response, "lowpass", 100e3, BUTTERWORTH, multiples=(5, 20))
+
+
+@pytest.mark.parametrize("given, actual", [("lowpass", "highpass"), ("lowpass", "bandpass"),
+                                           ("highpass", "lowpass"), ("bandpass", "highpass")])
+def test_stopband_wrong_kind(given, actual):
+    response = section(WIDE_SWEEP, actual, 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError, match=f"closer to a {actual}"):
+        stopband(WIDE_SWEEP, response, given, 100e3, BUTTERWORTH)
+
+
+def test_stopband_not_finite():
+    response = section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH)
+    response[300] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        stopband(WIDE_SWEEP, response, "bandpass", 100e3, BUTTERWORTH)
+
+
+def test_stopband_zero_response():
+    response = section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH)
+    response[300] = 0
+    with pytest.raises(MeasureError, match="zero"):
+        stopband(WIDE_SWEEP, response, "bandpass", 100e3, BUTTERWORTH)
+
+
+def test_stopband_length_mismatch():
+    response = section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError, match="points against"):
+        stopband(WIDE_SWEEP, response[:-1], "bandpass", 100e3, BUTTERWORTH)
+
+
+@pytest.mark.parametrize("kind, f0, q, multiples", [
+    ("notch",   100e3,        BUTTERWORTH, (5, 10)),
+    ("bandpass", math.nan,    BUTTERWORTH, (5, 10)),
+    ("bandpass", -100e3,      BUTTERWORTH, (5, 10)),
+    ("bandpass", 100e3,       0.0,         (5, 10)),
+    ("bandpass", 100e3,       "x",         (5, 10)),
+    ("bandpass", 100e3,       BUTTERWORTH, ()),
+    ("bandpass", 100e3,       BUTTERWORTH, (5, -10)),
+    ("bandpass", 100e3,       BUTTERWORTH, 5),
+])
+def test_stopband_bad_arguments(kind, f0, q, multiples):
+    response = section(WIDE_SWEEP, "bandpass", 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError):
+        stopband(WIDE_SWEEP, response, kind, f0, q, multiples)
+
+
+def test_stopband_garbled_response():
+    with pytest.raises(MeasureError, match="not a numeric vector"):
+        stopband(WIDE_SWEEP, ["x"] * len(WIDE_SWEEP), "lowpass", 100e3, BUTTERWORTH)
+
+
+def test_stopband_parts_in_columns():
+    response = section(WIDE_SWEEP, "lowpass", 100e3, BUTTERWORTH)
+    with pytest.raises(MeasureError, match="1-D"):
+        stopband(WIDE_SWEEP, np.column_stack((response.real, response.imag)),
+                 "lowpass", 100e3, BUTTERWORTH)
+
+
+# ----------------------------------------------------------------------------
 # Spectra
 # ----------------------------------------------------------------------------
 
@@ -199,6 +376,21 @@ def test_tone_amplitude(freq, amplitude):
     time, signal = three_tones()
     assert tone_amplitude(time, signal, freq, 0.05e-3, 0.38e-3) == pytest.approx(
         amplitude, rel=0.005)
+
+
+@pytest.mark.parametrize("product", [1e-2, 0.0])
+def test_tone_amplitude_difference_product(product):
+    # two tones at 8 and 9 times 100 kHz and a product at 100 kHz, after a
+    # decaying tail, on an uneven 20 ns grid; the floor of the resampling
+    # lies near 1e-4 of the tones
+    time = np.append(uneven_time(149.98e-6, 20e-9, seed=5), 150e-6)
+    tail = 0.3 * np.exp(-time / 5e-6) * np.sin(2 * np.pi * 130e3 * time)
+    signal = (0.7 + tail + np.sin(2 * np.pi * 800e3 * time)
+              + np.sin(2 * np.pi * 900e3 * time + 0.4)
+              + product * np.sin(2 * np.pi * 100e3 * time + 1.0))
+    measured = tone_amplitude(time, signal, 100e3, 50e-6, 150e-6)
+    assert measured == pytest.approx(product, abs=1e-4)
+    assert tone_amplitude(time, signal, 900e3, 50e-6, 150e-6) == pytest.approx(1.0, rel=0.005)
 
 
 def test_tone_amplitude_short_window():
