@@ -22,7 +22,7 @@ xs  out sw d vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * scf       2 IB sink of the comparator feed
 * stest     2 IB/15 sink of the test branch
 * scmp      IB sink feeding the comparator bias
-* px1l      2 IB source at x1 balancing the lowpass copy
+* px1l      2.2 IB source at x1, lowpass copy and feedback shortfall
 * px1d      k 2 IB source balancing the damping copy
 * sbp       k 2 IB sink balancing the bandpass pin branch
 * sbh       sink of the highpass line follower
@@ -49,11 +49,11 @@ xnref ntr ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=
 cwtr  ntr vss 20f
 
 * Integrator sinks, every follower at the density of Q3 (1.2 IB in 72
-* units). b1 feeds 64 follower units and b2 24. The units are kept small
+* units). b1 feeds 64 follower units and b2 36. The units are kept small
 * because the gate line charges from IB alone at power-up.
 xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * removal and auxiliary sinks
@@ -63,7 +63,7 @@ xscf  scf   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u p
 xstst stest ntr vss vss sg13_hv_nmos w=2u l=8u m=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xscmp scmp  ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xssh  sbh   ntr vss vss sg13_hv_nmos w=2u l=8u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xssbp sbp   ntr vss vss sg13_hv_nmos w=2u l=8u m=45 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xssbp sbp   ntr vss vss sg13_hv_nmos w=2u l=8u m=42 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS source line, five units of IB/5
 xnvbp vbp ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -74,9 +74,11 @@ cwbp  vbp vss 20f
 xnvcp vcp ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpvcp vcp vcp vdd vdd sg13_hv_pmos w=1u l=30u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascoded sources in units of IB/5, k 2 IB = 15 units
-xpx1l px1l vbp vcp vdd psource units=10
-xpx1d px1d vbp vcp vdd psource units=15
+* Cascoded sources in units of IB/5. px1l carries 2 IB for the lowpass copy
+* and 0.2 IB for the quiescent current that the feedback branch of
+* integrator 1, at 0.92 of Q4, leaves short at x1. k 2 IB is rounded to 14.
+xpx1l px1l vbp vcp vdd psource units=11
+xpx1d px1d vbp vcp vdd psource units=14
 
 * Cascode gates referred to ground, from stacks of the devices they bias.
 * vcn puts the Q4 collectors about 90 mV above x at tt, an Early error near

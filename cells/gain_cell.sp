@@ -6,6 +6,19 @@
 * followers sits on b1, whose pole is the first one that blockers far above
 * f0 see.
 
+* ---- nine damping units ---------------------------------------------------
+.subckt gain_row9 c b e vss
+xu0 c b e vss npn13G2 Nx=1 selft=0
+xu1 c b e vss npn13G2 Nx=1 selft=0
+xu2 c b e vss npn13G2 Nx=1 selft=0
+xu3 c b e vss npn13G2 Nx=1 selft=0
+xu4 c b e vss npn13G2 Nx=1 selft=0
+xu5 c b e vss npn13G2 Nx=1 selft=0
+xu6 c b e vss npn13G2 Nx=1 selft=0
+xu7 c b e vss npn13G2 Nx=1 selft=0
+xu8 c b e vss npn13G2 Nx=1 selft=0
+.ends gain_row9
+
 * ---- eight copy units -----------------------------------------------------
 .subckt copy_row8 c b e vss
 xu0 c b e vss npn13G2 Nx=1 selft=0
@@ -36,28 +49,27 @@ xu3 c b e vss npn13G2 Nx=4 selft=0
 * hp      Q1 copy of integrator 1 for the highpass pin
 * lpx     Q4 copy of integrator 2, the lowpass feedback into x1
 .subckt gain_cell c1 b1 c2 x1 bh d hp lpx vcr vss
-* damping copy, 96 units against 64 for k = 1.5 (Q = 0.707 with the loop's
-* excess phase)
-xd0  d c1 vss vss copy_row8
-xd1  d c1 vss vss copy_row8
-xd2  d c1 vss vss copy_row8
-xd3  d c1 vss vss copy_row8
-xd4  d c1 vss vss copy_row8
-xd5  d c1 vss vss copy_row8
-xd6  d c1 vss vss copy_row8
-xd7  d c1 vss vss copy_row8
-xd8  d c1 vss vss copy_row8
-xd9  d c1 vss vss copy_row8
-xd10 d c1 vss vss copy_row8
-xd11 d c1 vss vss copy_row8
+* damping copy, 90 units against 64 for k = 1.406
+xd0 d c1 vss vss gain_row9
+xd1 d c1 vss vss gain_row9
+xd2 d c1 vss vss gain_row9
+xd3 d c1 vss vss gain_row9
+xd4 d c1 vss vss gain_row9
+xd5 d c1 vss vss gain_row9
+xd6 d c1 vss vss gain_row9
+xd7 d c1 vss vss gain_row9
+xd8 d c1 vss vss gain_row9
+xd9 d c1 vss vss gain_row9
 
-* Second follower of b1, 40 units at 0.67 IB beside the 24 of Q2. With
+* Second follower of b1, 28 units at 0.47 IB beside the 36 of Q2. With
 * 1.07 IB on b1 the two-tone product at f0 from 8 f0 and 9 f0 fell by 10 dB.
 xqb0 vcr x1 b1 vss copy_row8
 xqb1 vcr x1 b1 vss copy_row8
 xqb2 vcr x1 b1 vss copy_row8
-xqb3 vcr x1 b1 vss copy_row8
-xqb4 vcr x1 b1 vss copy_row8
+xqb3 vcr x1 b1 vss npn13G2 Nx=1 selft=0
+xqb4 vcr x1 b1 vss npn13G2 Nx=1 selft=0
+xqb5 vcr x1 b1 vss npn13G2 Nx=1 selft=0
+xqb6 vcr x1 b1 vss npn13G2 Nx=1 selft=0
 
 * highpass copy of Q1, 16 Nx = 4 units, same area as Q1
 xh0 hp bh vss vss pin_row4
@@ -85,6 +97,7 @@ xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
 
-* c2 balance: 32 more units sit on c1 than on c2, about 0.09 pF of junction
-xcbal c2 vss cap_cmim w=7.75u l=7.75u
+* Q trim on c1. The loop's excess phase at f0 pulls Q down by 2 %, and
+* 0.35 pF more on c1 raises it by sqrt(C1/C2).
+xcq c1 vss cap_cmim w=15.3u l=15.3u
 .ends gain_cell

@@ -4,13 +4,13 @@
 * The kit draws one area for every npn13G2 instance, so matched devices are
 * rows of separately drawn Nx = 1 units and never m= copies.
 *
-* Q2 and Q3 run at equal density, so the loop ratio is exact at zero base
-* current. Base currents then leave a loss near (Ib/Isb - Ic/Isc)/beta, where
-* Ib and Ic are the collector currents hung on the base and capacitor lines.
-* Integrator 1, whose base line is driven by a second follower in the gain
-* cell for a fast b1, loses 2.1/beta. Integrator 2, whose Q2 runs at 0.4 IB,
-* gains 1.7/beta. Only their sum reaches the damping and the test-mode
-* growth, and it stays near 0.5/beta at every corner.
+* Base currents cancel when the two followers run at equal density and
+* carry base lines in the ratio of their currents. In integrator 2 the base
+* line carries 2 IB of collector current against 4 IB on the capacitor line,
+* and Q2 runs at 0.6 IB against 1.2 IB in Q3. In integrator 1 a second
+* follower in the gain cell lifts b1 to 1.07 IB, and the base-current loss
+* of about 2.3/beta that this leaves is small beside the loss that its
+* feedback branch sets on purpose.
 
 * ---- eight matched units --------------------------------------------------
 .subckt npn_row8 c b e vss
@@ -50,12 +50,17 @@ xr7 c b e vss npn_row8
 xr8 c b e vss npn_row8
 .ends npn_array72
 
-* ---- 24 matched units -----------------------------------------------------
-.subckt npn_array24 c b e vss
+* ---- 36 matched units -----------------------------------------------------
+.subckt npn_array36 c b e vss
 xr0 c b e vss npn_row8
 xr1 c b e vss npn_row8
 xr2 c b e vss npn_row8
-.ends npn_array24
+xr3 c b e vss npn_row8
+xu0 c b e vss npn13G2 Nx=1 selft=0
+xu1 c b e vss npn13G2 Nx=1 selft=0
+xu2 c b e vss npn13G2 Nx=1 selft=0
+xu3 c b e vss npn13G2 Nx=1 selft=0
+.ends npn_array36
 
 * ---- integrator -----------------------------------------------------------
 * x     input current sum, held at Vbe1 + Vbe2
@@ -66,8 +71,8 @@ xr2 c b e vss npn_row8
 * Q1 and Q4 at 2 IB, 64 units for 1.25 % area sigma
 xq1 x   b vss vss npn_array64
 xq4 o   c vss vss npn_array64
-* followers at equal density, 0.4 IB in Q2 and 1.2 IB in Q3
-xq2 vcr x b vss npn_array24
+* followers at equal density, 0.6 IB in Q2 and 1.2 IB in Q3
+xq2 vcr x b vss npn_array36
 xq3 vcr x c vss npn_array72
 
 * 10 pF in four cap_cmim plates of 2.5 pF

@@ -14,11 +14,20 @@ xp out1 g  vdd  vdd sg13_hv_pmos w=40u l=1u   as=13.6p ad=13.6p ps=80.68u pd=80.
 xc out  gc out1 vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends pbranch
 
-* ---- bandpass pin branch, k = 1.5 times pbranch -----------------------------
+* ---- bandpass pin branch, k = 90/64 of pbranch -------------------------------
 .subckt pbranch_bp out g gc vdd
-xp out1 g  vdd  vdd sg13_hv_pmos w=60u l=1u   as=20.4p ad=20.4p ps=120.68u pd=120.68u
-xc out  gc out1 vdd sg13_hv_pmos w=60u l=0.5u as=20.4p ad=20.4p ps=120.68u pd=120.68u
+xp out1 g  vdd  vdd sg13_hv_pmos w=56.25u l=1u   as=19.1p ad=19.1p ps=113.18u pd=113.18u
+xc out  gc out1 vdd sg13_hv_pmos w=56.25u l=0.5u as=19.1p ad=19.1p ps=113.18u pd=113.18u
 .ends pbranch_bp
+
+* ---- feedback branch of integrator 1, 0.92 of pbranch ------------------------
+* The loop lags about 5 degrees at f0 in its mirror lines and x nodes, which
+* alone makes the test-mode damping -0.15 instead of -1/15. A loss of 0.08 in
+* integrator 1 takes that back in test mode. In normal mode it adds to k.
+.subckt pbranch_fb out g gc vdd
+xp out1 g  vdd  vdd sg13_hv_pmos w=36.8u l=1u   as=12.5p ad=12.5p ps=74.28u pd=74.28u
+xc out  gc out1 vdd sg13_hv_pmos w=40u   l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+.ends pbranch_fb
 
 * ---- test-mode branch, 1/15 of pbranch --------------------------------------
 .subckt pbranch15 out g gc vdd
@@ -66,12 +75,12 @@ xidel  test_b  test_d vdd vss inverter
 xicomp comp_en comp_b vdd vss inverter
 xicdel comp_b  comp_d vdd vss inverter
 
-* ---- integrator 1: lossless feedback, transfer, pins, test -----------------
+* ---- integrator 1: feedback, transfer, pins, test --------------------------
 * The bandpass pin is a PMOS copy of the m1a line. An npn copy on c1 would
 * add 2.8 IB of base current to the capacitor line and slow b1.
 xn1a m1a vcn o1 vss ncasc
 xm1a m1a m1a vcp vdd pbranch
-xf1a x1  m1a vcp vdd pbranch
+xf1a x1  m1a vcp vdd pbranch_fb
 xt1a x2  m1a vcp vdd pbranch
 xh1a ihp m1a vcp vdd pbranch
 xb1a ibp m1a vcp vdd pbranch_bp
@@ -79,10 +88,6 @@ xs1a tnet m1a vcp vdd pbranch15
 cw1a m1a vss 40f
 
 * ---- integrator 2: lossless feedback, lowpass pin, comparator feed ---------
-* A 1 pF plate on x2 slows the local loop at x2 below the pole of b2, so
-* integrator 2 shows no lead above f0. Without it the lowpass pin stood
-* 2.5 dB further above the second-order response at 10 f0 (schematic, tt).
-xcx2 x2 vss cap_cmim w=25.8u l=25.8u
 xn2  m2  vcn o2 vss ncasc
 xm2  m2  m2  vcp vdd pbranch
 xf2  x2  m2  vcp vdd pbranch
