@@ -32,6 +32,7 @@ vlpx lpx 0 dc 1.3
 set num_threads=1
 op
 * collector currents leave the held nodes, so the copies read negative
+* 90 damping units against the 64 of the replica, 1.406 by count
 let k = -i(vd)/i(vq1)
 let hp_ratio = -i(vhp)/i(vq3)
 let lpx_ratio = -i(vlpx)/i(vq2)

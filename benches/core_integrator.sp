@@ -6,10 +6,10 @@
 
 xdut x b c o vcr 0 integrator
 
-* Q1 and Q4 at 2 IB, Q3 at IB and Q2 at the same density, so the lossy
-* gain is one and the corner is IB/(C VT)
+* Q1 and Q4 at 2 IB, Q3 at IB and Q2 at the same density (IB/2 for 36
+* units against 72), so the lossy gain is one and the corner is IB/(C VT)
 iin  0 x   dc {2*ib} ac 1
-isb  b 0   dc {ib/3}
+isb  b 0   dc {ib/2}
 isc  c 0   dc {ib}
 vcr  vcr 0 dc 1.5
 vo   o 0   dc 1.3

@@ -25,8 +25,8 @@ join x1 through their cascodes in the filter. In the integrator the four
 2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
-0.2 pF plate from x to b sits below the block, and the gain cell carries a
-0.09 pF plate (7.75 um square) on c2 left of its spines.
+0.2 pF plate from x to b sits below the block. The gain cell carries the
+0.35 pF Q trim plate (15.3 um square) from c1 to vss left of its spines.
 ``doc/plots/core_layout.png`` shows both cells. It is written by
 ``doc/plot_layout.py`` from ``build/gds``, which ``make plots`` also runs.
 
@@ -48,14 +48,14 @@ The two cells have the sizes and contents below, as written by
      - Devices
      - Dummy units
    * - integrator
-     - 222.6 x 118.8
-     - 26,434
-     - 224 npn13G2 Nx = 1, 5 cap_cmim
-     - 64 Nx = 1
+     - 222.6 x 125.9
+     - 28,016
+     - 236 npn13G2 Nx = 1, 5 cap_cmim
+     - 70 Nx = 1
    * - gain_cell
-     - 156.9 x 154.3
-     - 24,204
-     - 264 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
+     - 164.4 x 147.2
+     - 24,200
+     - 246 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
      - 60 Nx = 1, 14 Nx = 4
 
 The ports are labelled on the spines with the names below.
@@ -80,8 +80,9 @@ away from o and b away from c, which a checkerboard of Q1 and Q4 units would
 put side by side in every row.
 
 The integrator has the rows below, from top to bottom (``-`` is a dummy, the
-digits name Q1 to Q4). Q2 takes the middle twelve units of two follower
-rows, so those two rows carry both emitter lines.
+digits name Q1 to Q4). Q2 (36 units) takes the middle twelve units of three
+follower rows. Two of them carry both emitter lines, and the middle one has
+two extra dummies at each end.
 
 .. code-block:: text
 
@@ -93,6 +94,7 @@ rows, so those two rows carry both emitter lines.
    -3333333333333333-      Q3   (vcr, x, c)
    -3322222222222233-      Q2   (vcr, x, b) between Q3 units
    -3333333333333333-
+   ---222222222222---
    -3333333333333333-
    -3322222222222233-
    -3333333333333333-
@@ -115,7 +117,7 @@ below.
    * - D
      - damping copy
      - d, c1, vss
-     - 96 Nx = 1
+     - 90 Nx = 1
    * - L
      - lowpass feedback copy
      - lpx, c2, vss
@@ -123,7 +125,7 @@ below.
    * - B
      - second follower of b1
      - vcr, x1, b1
-     - 40 Nx = 1
+     - 28 Nx = 1
    * - F
      - follower of the highpass line
      - vcr, x1, bh
@@ -134,28 +136,29 @@ below.
      - 16 Nx = 4
 
 The copies D and L take the outer rows of the Nx = 1 block and the followers
-the inner rows. The middle row holds the last eight B units between dummies.
+the inner rows. Each D row holds 15 units and one extra dummy, which changes
+ends from row to row, and each B row holds 14 units between two extra
+dummies.
 
 .. code-block:: text
 
    ------------------      Nx = 1
-   -DDDDDDDDDDDDDDDD-
+   -DDDDDDDDDDDDDDD--
    -LLLLLLLLLLLLLLLL-
-   -DDDDDDDDDDDDDDDD-
+   --DDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
-   -DDDDDDDDDDDDDDDD-
+   -DDDDDDDDDDDDDDD--
    -FFFFFFFFFFFFFFFF-
-   -BBBBBBBBBBBBBBBB-
+   --BBBBBBBBBBBBBB--
    -FFFFFFFFFFFFFFFF-
-   -----BBBBBBBB-----
    -FFFFFFFFFFFFFFFF-
-   -BBBBBBBBBBBBBBBB-
+   --BBBBBBBBBBBBBB--
    -FFFFFFFFFFFFFFFF-
-   -DDDDDDDDDDDDDDDD-
+   --DDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
-   -DDDDDDDDDDDDDDDD-
+   -DDDDDDDDDDDDDDD--
    -LLLLLLLLLLLLLLLL-
-   -DDDDDDDDDDDDDDDD-
+   --DDDDDDDDDDDDDDD-
    -HHHHHHHH-              Nx = 4
    -HHHHHHHH-
    ----------
@@ -165,7 +168,7 @@ the inner rows. The middle row holds the last eight B units between dummies.
 
 The figures of this section are from the extracted layout, made by
 ``signoff run signoff/core.toml`` on the tree of this landing, unless the
-schematic is named. That run signed both cells off (SIGNOFF PASS) in 21 s.
+schematic is named. That run signed both cells off (SIGNOFF PASS) in 19 s.
 
 The checks gave the results below.
 
@@ -179,14 +182,14 @@ The checks gave the results below.
      - 0 errors
      - 0 errors
    * - LVS, Magic and netgen, shorted dummies dropped
-     - 229 devices and 6 ports match
-     - 281 devices and 10 ports match
+     - 241 devices and 6 ports match
+     - 263 devices and 10 ports match
    * - extracted wiring, capacitance only
-     - 585 fF
-     - 749 fF
+     - 618 fF
+     - 706 fF
 
 The extraction gives each net the wiring capacitance below, to all other
-nets together. Node x carries 185 fF, of which 103 fF is to vss. The wiring
+nets together. Node x carries 199 fF, of which 109 fF is to vss. The wiring
 of d and lpx sits on the sources of their NMOS cascodes, not on x1.
 
 .. list-table::
@@ -197,23 +200,23 @@ of d and lpx sits on the sources of their NMOS cascodes, not on x1.
      - Extracted (fF)
    * - integrator
      - x, b, c, o
-     - 185, 136, 235, 82
+     - 199, 154, 236, 83
    * - integrator
      - vcr
-     - 116
+     - 130
    * - gain_cell
      - x1, b1, bh
-     - 124, 80, 147
+     - 111, 61, 146
    * - gain_cell
      - d, lpx, hp
-     - 119, 87, 61
+     - 113, 86, 60
    * - gain_cell
      - c1, c2, vcr
-     - 121, 94, 137
+     - 122, 88, 122
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x
-with 2 IB and sinks IB from c and IB/3 from b (IB = 162 nA), so that Q2 runs
+with 2 IB and sinks IB from c and IB/2 from b (IB = 162 nA), so that Q2 runs
 at the density of Q3, and reads the -3 dB corner of the lossy response at o.
 ``benches/core_gain.sp`` drives c1, c2 and bh from diode-connected 64-unit
 replicas at 2 IB, holds x1 and b1 at ground so that the followers stay off,
@@ -232,22 +235,28 @@ from the same decks run by hand at tt on the schematic cells.
      - Schematic, tt
    * - integrator_corner (kHz)
      - 85 to 100
-     - 94.7
-     - 95.5
-     - 90.9
-     - 95.8
+     - 93.7
+     - 94.4
+     - 89.9
+     - 95.1
    * - gain_k
-     - 1.500 to 1.515
-     - 1.5071
-     - 1.5062
-     - 1.5088
-     - 1.5071
+     - 1.405 to 1.421
+     - 1.4129
+     - 1.4121
+     - 1.4145
+     - 1.4129
 
-The same decks print the low-frequency gain of the lossy integrator (1.020,
-1.024 and 1.021). It sits above one because the base current of Q1 takes a
+The same decks print the low-frequency gain of the lossy integrator (1.012,
+1.013 and 1.014). It sits above one because the base current of Q1 takes a
 larger share of the small Q2 current than the base current of Q4 takes of
 Q3. The copy ratios read 1.004 to 1.005 for hp over the bh replica and
 1.004 to 1.006 for lpx over the c2 replica.
+
+The corner of a bare 10 pF was found from the schematic deck at tt with
+90 pF added on c and its flat gain read at 100 Hz. It read 9.745 kHz against
+95.05 kHz without the addition, which puts 0.28 pF of device capacitance on c
+and the bare corner at 97.7 kHz. The extracted wiring lowers the tt corner by
+a further 1.4 %.
 
 The limits of both rows were checked against variants of the extracted
 netlists run by hand at the three corners. They gave the figures below.
@@ -260,16 +269,16 @@ netlists run by hand at the three corners. They gave the figures below.
      - Range over the corners
    * - one c plate removed
      - integrator_corner
-     - 121 to 128 kHz
+     - 119 to 125 kHz
    * - 1.5 pF added on c
      - integrator_corner
-     - 78 to 84 kHz
-   * - 95 damping units
+     - 77 to 83 kHz
+   * - 89 damping units
      - gain_k
-     - 1.491 to 1.493
-   * - 97 damping units
+     - 1.396 to 1.399
+   * - 91 damping units
      - gain_k
-     - 1.522 to 1.525
+     - 1.428 to 1.430
 
 The same run applied the two planted faults below to copies of the project,
 and both were caught.
@@ -284,5 +293,5 @@ and both were caught.
      - one unit of a Q1 row typed as Q4
      - LVS, 63 Q1 and 65 Q4 units against 64 each
    * - ``tests/faults/damping_units_dropped.patch``
-     - 80 damping units in layout and schematic
-     - gain_k, 1.255 to 1.257 at the three corners
+     - 81 damping units in layout and schematic
+     - gain_k, 1.271 to 1.273 at the three corners

@@ -44,8 +44,8 @@ SPINE_WIDTH = 1.0
 CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
-LEAD_SIDE    = 11.55   # x to b plate of the integrator, 0.2 pF
-BALANCE_SIDE = 7.75    # c2 balance plate of the gain cell, 0.09 pF
+LEAD_SIDE   = 11.55    # x to b plate of the integrator, 0.2 pF
+TRIM_SIDE   = 15.3     # Q trim plate on c1 of the gain cell, 0.35 pF
 
 
 def pitch(nx):
@@ -191,10 +191,10 @@ def spine_positions(order, left):
 # ----------------------------------------------------------------------------
 # Rows of Q1 (1) and Q4 (4) above and below the followers Q2 (2) and Q3 (3),
 # interleaved by row so that node x and the emitter lines b and c run only
-# where they are needed. Q2 fills the middle twelve units of two follower
-# rows, which then carry both emitter lines. Every plan is symmetric under a
-# half turn about the array centre, so each device has its centroid there.
-# Dummy rows close the array at the top and bottom.
+# where they are needed. Q2 fills the middle twelve units of three follower
+# rows, of which the middle one has two more dummies at each end. Every plan
+# is symmetric under a half turn about the array centre, so each device has
+# its centroid there. Dummy rows close the array at the top and bottom.
 INTEGRATOR_PLAN = """
 ------------------
 -4444444444444444-
@@ -204,6 +204,7 @@ INTEGRATOR_PLAN = """
 -3333333333333333-
 -3322222222222233-
 -3333333333333333-
+---222222222222---
 -3333333333333333-
 -3322222222222233-
 -3333333333333333-
@@ -269,28 +270,28 @@ def integrator(layout):
 # ----------------------------------------------------------------------------
 # Nx = 1 block: rows of the damping copy (D) and the lowpass feedback copy
 # (L) at either end, whose collectors both join x1 in the filter, around the
-# followers of x1 onto b1 (B) and onto the highpass line bh (F). The middle
-# row holds the last eight B units between dummies. Nx = 4 block: the
-# highpass copy (H). Both plans are symmetric under a half turn.
+# followers of x1 onto b1 (B) and onto the highpass line bh (F). Each D row
+# holds 15 units and a dummy, taking turns at the left and right ends, and
+# each B row 14 units between dummies. Nx = 4 block: the highpass copy (H).
+# Both plans are symmetric under a half turn.
 GAIN_PLAN_SINGLE = """
 ------------------
--DDDDDDDDDDDDDDDD-
+-DDDDDDDDDDDDDDD--
 -LLLLLLLLLLLLLLLL-
--DDDDDDDDDDDDDDDD-
+--DDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
--DDDDDDDDDDDDDDDD-
+-DDDDDDDDDDDDDDD--
 -FFFFFFFFFFFFFFFF-
--BBBBBBBBBBBBBBBB-
+--BBBBBBBBBBBBBB--
 -FFFFFFFFFFFFFFFF-
------BBBBBBBB-----
 -FFFFFFFFFFFFFFFF-
--BBBBBBBBBBBBBBBB-
+--BBBBBBBBBBBBBB--
 -FFFFFFFFFFFFFFFF-
--DDDDDDDDDDDDDDDD-
+--DDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
--DDDDDDDDDDDDDDDD-
+-DDDDDDDDDDDDDDD--
 -LLLLLLLLLLLLLLLL-
--DDDDDDDDDDDDDDDD-
+--DDDDDDDDDDDDDDD-
 """
 
 GAIN_PLAN_QUAD = """
@@ -316,10 +317,10 @@ def gain_cell(layout):
     bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0)
     draw_spines(sheet, spines, 0.0, bottom)
 
-    # c2 balance plate left of the spines
-    side = BALANCE_SIDE
+    # Q trim plate left of the spines
+    side = TRIM_SIDE
     draw_plate(sheet, spines, min(spines.values()) - 6.0 - side, bottom / 2 - side / 2,
-               side, "c2", "vss")
+               side, "c1", "vss")
     return sheet.cell
 
 
