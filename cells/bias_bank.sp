@@ -49,9 +49,9 @@ xnref ntr ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=
 cwtr  ntr vss 20f
 
 * Integrator sinks, every follower at the density of Q3 (1.2 IB in 72
-* units). b1 feeds 64 follower units and b2 36. The units are kept small
-* because the gate line charges from IB alone at power-up.
-xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* units), 0.6 IB for the 36 units of Q2. The units are kept small because
+* the gate line charges from IB alone at power-up.
+xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------
-* gain_cell.sp   Damping gain k, b1 followers and npn copies
+* gain_cell.sp   Damping gain k, highpass follower and npn copies
 * ----------------------------------------------------------------------------
 * k is the ratio of separately drawn emitter units sharing the capacitor line
-* c1 with the 64 units of Q4 in integrator 1. Nothing but Q1 and the
-* followers sits on b1, whose pole is the first one that blockers far above
-* f0 see.
+* c1 with the 64 units of Q4 in integrator 1. The highpass copy has its own
+* base line, so b1 carries only Q1 and Q2, as b2 does.
 
 * ---- nine damping units ---------------------------------------------------
 .subckt gain_row9 c b e vss
@@ -41,14 +40,14 @@ xu3 c b e vss npn13G2 Nx=4 selft=0
 .ends pin_row4
 
 * ---- gain cell ------------------------------------------------------------
-* c1, b1  capacitor and base lines of integrator 1
+* c1      capacitor line of integrator 1
 * c2      capacitor line of integrator 2
 * x1      input sum of integrator 1
 * bh      base line of the highpass copy
 * d       damping copy k (2 IB + V) into x1
 * hp      Q1 copy of integrator 1 for the highpass pin
 * lpx     Q4 copy of integrator 2, the lowpass feedback into x1
-.subckt gain_cell c1 b1 c2 x1 bh d hp lpx vcr vss
+.subckt gain_cell c1 c2 x1 bh d hp lpx vcr vss
 * damping copy, 90 units against 64 for k = 1.406
 xd0 d c1 vss vss gain_row9
 xd1 d c1 vss vss gain_row9
@@ -60,16 +59,6 @@ xd6 d c1 vss vss gain_row9
 xd7 d c1 vss vss gain_row9
 xd8 d c1 vss vss gain_row9
 xd9 d c1 vss vss gain_row9
-
-* Second follower of b1, 28 units at 0.47 IB beside the 36 of Q2. With
-* 1.07 IB on b1 the two-tone product at f0 from 8 f0 and 9 f0 fell by 10 dB.
-xqb0 vcr x1 b1 vss copy_row8
-xqb1 vcr x1 b1 vss copy_row8
-xqb2 vcr x1 b1 vss copy_row8
-xqb3 vcr x1 b1 vss npn13G2 Nx=1 selft=0
-xqb4 vcr x1 b1 vss npn13G2 Nx=1 selft=0
-xqb5 vcr x1 b1 vss npn13G2 Nx=1 selft=0
-xqb6 vcr x1 b1 vss npn13G2 Nx=1 selft=0
 
 * highpass copy of Q1, 16 Nx = 4 units, same area as Q1
 xh0 hp bh vss vss pin_row4
@@ -97,7 +86,7 @@ xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
 
-* Q trim on c1. The loop's excess phase at f0 pulls Q down by 2 %, and
-* 0.35 pF more on c1 raises it by sqrt(C1/C2).
-xcq c1 vss cap_cmim w=15.3u l=15.3u
+* Q trim on c2. With no lag in the damping path Q read 2 % high, and
+* 0.35 pF more on c2 lowers it by sqrt(C1/C2).
+xcq c2 vss cap_cmim w=15.3u l=15.3u
 .ends gain_cell

@@ -5,12 +5,10 @@
 * rows of separately drawn Nx = 1 units and never m= copies.
 *
 * Base currents cancel when the two followers run at equal density and
-* carry base lines in the ratio of their currents. In integrator 2 the base
-* line carries 2 IB of collector current against 4 IB on the capacitor line,
-* and Q2 runs at 0.6 IB against 1.2 IB in Q3. In integrator 1 a second
-* follower in the gain cell lifts b1 to 1.07 IB, and the base-current loss
-* of about 2.3/beta that this leaves is small beside the loss that its
-* feedback branch sets on purpose.
+* carry base lines in the ratio of their currents. The base line carries
+* 2 IB of collector current and Q2 runs at 0.6 IB, the capacitor line of
+* integrator 2 carries 4 IB and Q3 runs at 1.2 IB. The capacitor line of
+* integrator 1 carries 4.8 IB, which leaves a loss near 0.7/beta.
 
 * ---- eight matched units --------------------------------------------------
 .subckt npn_row8 c b e vss

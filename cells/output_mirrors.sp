@@ -22,7 +22,7 @@ xc out  gc out1 vdd sg13_hv_pmos w=56.25u l=0.5u as=19.1p ad=19.1p ps=113.18u pd
 
 * ---- feedback branch of integrator 1, 0.92 of pbranch ------------------------
 * The loop lags about 5 degrees at f0 in its mirror lines and x nodes, which
-* alone makes the test-mode damping -0.15 instead of -1/15. A loss of 0.08 in
+* alone makes the test-mode damping about -0.14 instead of -1/15. A loss of 0.08 in
 * integrator 1 takes that back in test mode. In normal mode it adds to k.
 .subckt pbranch_fb out g gc vdd
 xp out1 g  vdd  vdd sg13_hv_pmos w=36.8u l=1u   as=12.5p ad=12.5p ps=74.28u pd=74.28u
@@ -108,13 +108,6 @@ xgtx tnet x1  test_d test_b vdd vss tgate
 xgtv tnet vcr test_b test_d vdd vss tgate
 cwdn dnet vss 10f
 
-* Damping lag. The two-integrator loop lags about 4.5 degrees at f0 in its
-* mirror line and copy cascodes, which pulls the bandpass peak down by k/4
-* of that lag while the test-mode oscillation keeps its frequency. A lag of
-* half the loop's in the damping path moves the peak back up by k/2 of it,
-* so the counted and AC centres agree. The pole of d then moves with IB, as
-* the loop's do.
-xcdl d vss cap_cmim w=26u l=26u
 cwtn tnet vss 5f
 
 * ---- comparator feed, off with comp_en low -----------------------------------
