@@ -5,7 +5,7 @@
 .include ../cells/integrator.sp
 .include ../cells/gain_cell.sp
 
-xdut c1 b1 c2 x1 bh d hp lpx vcr 0 gain_cell
+xdut c1 c2 x1 bh d hp lpx vcr 0 gain_cell
 
 * replicas of Q4 and Q1, diode connected at 2 IB
 iref1 0 c1 dc {2*ib}
@@ -18,9 +18,8 @@ xq4a nq1 c1 0 0 npn_array64
 xq4b nq2 c2 0 0 npn_array64
 xq1  nq3 bh 0 0 npn_array64
 
-* Followers held off, x1 and b1 at ground, so that only the replica feeds bh
+* follower held off with x1 at ground, so that only the replica feeds bh
 vx1  x1  0 dc 0
-vb1  b1  0 dc 0
 vvcr vcr 0 dc 1.5
 
 * copy collectors held near 2 Vbe, as the cascodes hold them

@@ -26,9 +26,11 @@ join x1 through their cascodes in the filter. In the integrator the four
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
 0.2 pF plate from x to b sits below the block. The gain cell carries the
-0.35 pF Q trim plate (15.3 um square) from c1 to vss left of its spines.
+0.35 pF Q trim plate (15.3 um square) from c2 to vss left of its spines.
 ``doc/plots/core_layout.png`` shows both cells. It is written by
-``doc/plot_layout.py`` from ``build/gds``, which ``make plots`` also runs.
+``doc/plot_layout.py`` from ``build/gds`` (``make plots`` runs it too), and
+the picture below was made from the GDS that the sign-off run of section 4
+checked.
 
 .. image:: plots/core_layout.png
    :width: 100%
@@ -37,7 +39,8 @@ and their bottom plates are joined on Metal5 and taken to the vss spine. A
 -------
 
 The two cells have the sizes and contents below, as written by
-``make layout``. Every npn13G2 substrate is on vss.
+``make layout`` and counted by the LVS of the sign-off run of section 4.
+Every npn13G2 substrate is on vss.
 
 .. list-table::
    :header-rows: 1
@@ -53,10 +56,10 @@ The two cells have the sizes and contents below, as written by
      - 236 npn13G2 Nx = 1, 5 cap_cmim
      - 70 Nx = 1
    * - gain_cell
-     - 164.4 x 147.2
-     - 24,200
-     - 246 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
-     - 60 Nx = 1, 14 Nx = 4
+     - 162.4 x 147.2
+     - 23,905
+     - 218 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
+     - 70 Nx = 1, 24 Nx = 4
 
 The ports are labelled on the spines with the names below.
 
@@ -68,7 +71,7 @@ The ports are labelled on the spines with the names below.
    * - integrator
      - x, b, o, vcr, vss, c
    * - gain_cell
-     - x1, d, lpx, c1, c2, b1, bh, hp, vcr, vss
+     - x1, d, lpx, c1, c2, bh, hp, vcr, vss
 
 3 Centroid pattern
 ------------------
@@ -104,8 +107,9 @@ two extra dummies at each end.
    -4444444444444444-
    ------------------      dummy row
 
-The gain cell has an Nx = 1 block over an Nx = 4 block, with the letters
-below.
+The gain cell has an Nx = 1 block over an Nx = 4 block, each closed by dummy
+rows of its own and each symmetric under a half turn about its own centre.
+The letters of the two plans name the devices below.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +126,6 @@ below.
      - lowpass feedback copy
      - lpx, c2, vss
      - 64 Nx = 1
-   * - B
-     - second follower of b1
-     - vcr, x1, b1
-     - 28 Nx = 1
    * - F
      - follower of the highpass line
      - vcr, x1, bh
@@ -135,10 +135,9 @@ below.
      - hp, bh, vss
      - 16 Nx = 4
 
-The copies D and L take the outer rows of the Nx = 1 block and the followers
-the inner rows. Each D row holds 15 units and one extra dummy, which changes
-ends from row to row, and each B row holds 14 units between two extra
-dummies.
+The copies D and L take the outer rows of the Nx = 1 block and the follower
+F the four inner rows. Each D row holds 15 units and one extra dummy, which
+changes ends from row to row.
 
 .. code-block:: text
 
@@ -149,17 +148,17 @@ dummies.
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDD--
    -FFFFFFFFFFFFFFFF-
-   --BBBBBBBBBBBBBB--
    -FFFFFFFFFFFFFFFF-
    -FFFFFFFFFFFFFFFF-
-   --BBBBBBBBBBBBBB--
    -FFFFFFFFFFFFFFFF-
    --DDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDD--
    -LLLLLLLLLLLLLLLL-
    --DDDDDDDDDDDDDDD-
-   -HHHHHHHH-              Nx = 4
+   ------------------
+   ----------              Nx = 4
+   -HHHHHHHH-
    -HHHHHHHH-
    ----------
 
@@ -167,8 +166,8 @@ dummies.
 --------------
 
 The figures of this section are from the extracted layout, made by
-``signoff run signoff/core.toml`` on the tree of this landing, unless the
-schematic is named. That run signed both cells off (SIGNOFF PASS) in 19 s.
+``signoff run signoff/core.toml`` on the tree of this landing, unless another
+run is named. That run signed both cells off (SIGNOFF PASS) in 20 s.
 
 The checks gave the results below.
 
@@ -183,14 +182,15 @@ The checks gave the results below.
      - 0 errors
    * - LVS, Magic and netgen, shorted dummies dropped
      - 241 devices and 6 ports match
-     - 263 devices and 10 ports match
+     - 235 devices and 9 ports match
    * - extracted wiring, capacitance only
      - 618 fF
-     - 706 fF
+     - 624 fF
 
-The extraction gives each net the wiring capacitance below, to all other
-nets together. Node x carries 199 fF, of which 109 fF is to vss. The wiring
-of d and lpx sits on the sources of their NMOS cascodes, not on x1.
+The extracted netlists of that run give each net the wiring capacitance
+below, to all other nets together. Node x carries 199 fF, of which 109 fF is
+to vss. The wiring of d and lpx sits on the sources of their NMOS cascodes,
+not on x1.
 
 .. list-table::
    :header-rows: 1
@@ -205,24 +205,25 @@ of d and lpx sits on the sources of their NMOS cascodes, not on x1.
      - vcr
      - 130
    * - gain_cell
-     - x1, b1, bh
-     - 111, 61, 146
+     - x1, bh
+     - 82, 144
    * - gain_cell
      - d, lpx, hp
-     - 113, 86, 60
+     - 113, 86, 59
    * - gain_cell
      - c1, c2, vcr
-     - 122, 88, 122
+     - 115, 93, 89
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x
 with 2 IB and sinks IB from c and IB/2 from b (IB = 162 nA), so that Q2 runs
 at the density of Q3, and reads the -3 dB corner of the lossy response at o.
 ``benches/core_gain.sp`` drives c1, c2 and bh from diode-connected 64-unit
-replicas at 2 IB, holds x1 and b1 at ground so that the followers stay off,
-holds the copy collectors at 1.3 V and reads k as the current of d over that
-of the c1 replica. The rows gave the figures below. The schematic column is
-from the same decks run by hand at tt on the schematic cells.
+replicas at 2 IB, holds x1 at ground so that the follower stays off, holds
+the copy collectors at 1.3 V and reads k as the current of d over that of
+the c1 replica. The rows gave the figures below. The schematic column is
+from ``signoff sim signoff/core.toml BENCH --corner tt --schematic`` with
+the same decks.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +253,16 @@ larger share of the small Q2 current than the base current of Q4 takes of
 Q3. The copy ratios read 1.004 to 1.005 for hp over the bh replica and
 1.004 to 1.006 for lpx over the c2 replica.
 
-The corner of a bare 10 pF was found from the schematic deck at tt with
-90 pF added on c and its flat gain read at 100 Hz. It read 9.745 kHz against
-95.05 kHz without the addition, which puts 0.28 pF of device capacitance on c
+The corner of a bare 10 pF was found from the schematic deck of that
+``signoff sim`` run, run again by hand in ngspice at tt with 90 pF added on
+c and its flat gain read at 100 Hz. It read 9.746 kHz against 95.05 kHz
+without the addition, which puts 0.28 pF of device capacitance on c
 and the bare corner at 97.7 kHz. The extracted wiring lowers the tt corner by
 a further 1.4 %.
 
-The limits of both rows were checked against variants of the extracted
-netlists run by hand at the three corners. They gave the figures below.
+The limits of both rows were checked against variants of the decks and
+extracted netlists of the sign-off run, edited and run by hand in ngspice at
+the three corners. They gave the figures below.
 
 .. list-table::
    :header-rows: 1

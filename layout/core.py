@@ -45,7 +45,7 @@ CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
 LEAD_SIDE   = 11.55    # x to b plate of the integrator, 0.2 pF
-TRIM_SIDE   = 15.3     # Q trim plate on c1 of the gain cell, 0.35 pF
+TRIM_SIDE   = 15.3     # Q trim plate on c2 of the gain cell, 0.35 pF
 
 
 def pitch(nx):
@@ -270,10 +270,10 @@ def integrator(layout):
 # ----------------------------------------------------------------------------
 # Nx = 1 block: rows of the damping copy (D) and the lowpass feedback copy
 # (L) at either end, whose collectors both join x1 in the filter, around the
-# followers of x1 onto b1 (B) and onto the highpass line bh (F). Each D row
-# holds 15 units and a dummy, taking turns at the left and right ends, and
-# each B row 14 units between dummies. Nx = 4 block: the highpass copy (H).
-# Both plans are symmetric under a half turn.
+# follower of x1 onto the highpass line bh (F). Each D row holds 15 units and
+# a dummy, taking turns at the left and right ends. Nx = 4 block: the highpass
+# copy (H). Each block is closed by its own dummy rows, and both plans are
+# symmetric under a half turn about their centres.
 GAIN_PLAN_SINGLE = """
 ------------------
 -DDDDDDDDDDDDDDD--
@@ -282,19 +282,19 @@ GAIN_PLAN_SINGLE = """
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDD--
 -FFFFFFFFFFFFFFFF-
---BBBBBBBBBBBBBB--
 -FFFFFFFFFFFFFFFF-
 -FFFFFFFFFFFFFFFF-
---BBBBBBBBBBBBBB--
 -FFFFFFFFFFFFFFFF-
 --DDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDD--
 -LLLLLLLLLLLLLLLL-
 --DDDDDDDDDDDDDDD-
+------------------
 """
 
 GAIN_PLAN_QUAD = """
+----------
 -HHHHHHHH-
 -HHHHHHHH-
 ----------
@@ -303,7 +303,6 @@ GAIN_PLAN_QUAD = """
 GAIN_DEVICES = {
     "D": ("d",   "c1", "vss"),
     "L": ("lpx", "c2", "vss"),
-    "B": ("vcr", "x1", "b1"),
     "F": ("vcr", "x1", "bh"),
     "H": ("hp",  "bh", "vss"),
 }
@@ -313,14 +312,14 @@ def gain_cell(layout):
     sheet = Sheet(layout, "gain_cell")
     rows = [(plan, 1) for plan in GAIN_PLAN_SINGLE.split()]
     rows += [(plan, 4) for plan in GAIN_PLAN_QUAD.split()]
-    spines = spine_positions(["x1", "d", "lpx", "c1", "c2", "b1", "bh", "hp", "vcr", "vss"], 0.0)
+    spines = spine_positions(["x1", "d", "lpx", "c1", "c2", "bh", "hp", "vcr", "vss"], 0.0)
     bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0)
     draw_spines(sheet, spines, 0.0, bottom)
 
     # Q trim plate left of the spines
     side = TRIM_SIDE
     draw_plate(sheet, spines, min(spines.values()) - 6.0 - side, bottom / 2 - side / 2,
-               side, "c1", "vss")
+               side, "c2", "vss")
     return sheet.cell
 
 
