@@ -86,7 +86,8 @@ xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
 
-* Q trim on c2. With no lag in the damping path Q read 2 % high, and
-* 0.35 pF more on c2 lowers it by sqrt(C1/C2).
-xcq c2 vss cap_cmim w=15.3u l=15.3u
+* Q trim on c2. The lowpass path lags about 6 degrees at f0 in the two
+* mirror lines, so the phase-read Q stood 5 % high with equal capacitors.
+* 1.25 pF more on c2 lowers it by sqrt(C1/C2).
+xcq c2 vss cap_cmim w=28.9u l=28.9u
 .ends gain_cell

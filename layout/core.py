@@ -45,7 +45,7 @@ CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
 LEAD_SIDE   = 11.55    # x to b plate of the integrator, 0.2 pF
-TRIM_SIDE   = 15.3     # Q trim plate on c2 of the gain cell, 0.35 pF
+TRIM_SIDE   = 28.9     # Q trim plate on c2 of the gain cell, 1.25 pF
 
 
 def pitch(nx):
