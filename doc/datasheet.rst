@@ -49,15 +49,15 @@ in the vdd domain.
      - input
      - about 2 Vbe (1.04 V at 27 C)
      - signal current, no DC, up to 0.5 IB peak
-   * - ilp
+   * - ilp, ibp
      - output
      - 0.8 V to vdd - 0.8 V
-     - lowpass current, no DC, cascoded; sources the filtered signal
-   * - ibp, ihp
-     - output
-     - 0.8 V to vdd - 0.8 V
-     - bandpass and highpass currents, no DC, cascoded; each sinks the
+     - lowpass and bandpass currents, no DC, cascoded; each sources the
        filtered signal
+   * - ihp
+     - output
+     - 0.8 V to vdd - 0.8 V
+     - highpass current, no DC, cascoded; sinks the filtered signal
    * - trim4..trim0
      - input
      - vdd logic
@@ -75,8 +75,8 @@ in the vdd domain.
      - vddd logic
      - squared lowpass state for the frequency counter
 
-Note that ``ilp`` has the opposite polarity to ``ibp`` and ``ihp``: a notch
-is formed as the lowpass current minus the highpass current.
+Note that ``ilp`` and ``ibp`` have the opposite polarity to ``ihp``: a
+notch is formed as the lowpass current minus the highpass current.
 
 3. Block diagram
 ================
@@ -89,7 +89,7 @@ pins reach the output mirrors and the comparator.
 
     ibias, trim4..0 --> [ bias_bank ] --> IB sinks and sources, vcr, cascode gates
                                                |
-    iin ------------> [ integrator 1 ] --c1--> [ gain_cell ] --d, bp, hp--+
+    iin ------------> [ integrator 1 ] --c1--> [ gain_cell ] --d, hp------+
                             ^   | o1               |  lpx                  |
                             |   v                  v                       v
                         [ output_mirrors ] <-------+----------------> ilp, ibp, ihp
@@ -146,19 +146,28 @@ Each integrator is a translinear type-B cell. Q1 takes the summed input at
 node x, Q2 follows x onto the base line b of Q1, Q3 follows x onto the
 capacitor node c, and Q4 turns the capacitor voltage into the output
 current. A PMOS mirror returns Q4's current to x, which makes the cell
-lossless. Q1 and Q4 carry 2 IB in 64 units each. Q3 carries 1.2 IB in 64
-units and Q2 0.6 IB in 32 units, so the followers run at equal density and
-the base currents of the capacitor line, which carries twice the unit area
-of the base line, cancel against those of the base line. A 0.2 pF plate
-from x to b keeps the local loop at x from peaking.
+lossless. Q1 and Q4 carry 2 IB in 64 units each. Q3 carries 1.2 IB in 72
+units and Q2 0.6 IB in 36 units, so the followers run at equal density and
+the base currents of the capacitor line cancel against those of the base
+line within about 0.7/beta. A 0.2 pF plate from x to b lets b follow x
+above the pole of the base line. Each base line carries only its Q1 and
+Q2, so its pole sits near 18 f0, where blockers far above f0 see it (design
+note 23).
 
 The damping is a copy of Q4 in integrator 1 with 90 units against 64
 (k = 1.406), sunk from x1 through a cascode, so no mirror sits in the
-damping path. The bandpass pin copy has the same area. The transfer into
-integrator 2 and the highpass balance are further copies on the feedback
-mirror line of integrator 1, and the lowpass pin and the comparator feed
-are copies on the line of integrator 2. All in-loop MOS devices run in weak
-or moderate inversion up to the 1 MHz setting.
+damping path. The highpass copy of Q1 sits on its own base line, driven
+from x1 by a follower of 64 units at the density of Q2. The bandpass pin,
+the transfer into integrator 2 and the highpass balance are copies on the
+feedback mirror line of integrator 1, and the lowpass pin and the
+comparator feed are copies on the line of integrator 2. All in-loop MOS
+devices run in weak or moderate inversion up to the 1 MHz setting.
+
+The loop lags about 5 degrees at f0 in its mirror lines and x nodes. The
+feedback branch of integrator 1 is 0.92 of its mirror diode, a loss of
+0.08 that takes this lag back in test mode and is part of the damping in
+normal mode, and a 1.25 pF plate on c2 sets the lowpass Q (design
+note 24).
 
 In test mode a copy of the bandpass state at 1/15 replaces the damping. The
 damping copy and its balance meet at one node, as do the test branch and
@@ -184,8 +193,8 @@ The blocks and their files are listed below.
        plate; drawn
    * - gain_cell
      - ``cells/gain_cell.sp``
-     - damping copy, bandpass pin copy, highpass copy of Q1, lowpass
-       feedback copy, c2 balance plate; drawn
+     - damping copy, highpass copy of Q1 and its follower, lowpass
+       feedback copy, Q trim plate on c2; drawn
    * - output_mirrors
      - ``cells/output_mirrors.sp``
      - feedback mirrors, mode switches, test branch, pin cascodes
@@ -205,7 +214,7 @@ input offset, feed included, while test is low. It then raises test (edge
 starts the counter within one period. The counter counts its 10 MHz clock
 over the eight periods that follow the first comparator edge after start
 and shifts out the count N. A count outside 602 to 986 rejects the part.
-Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 1.006,
+Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 0.981,
 the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
 core. The trim is taken once at 27 C and nominal supply.
 
@@ -215,9 +224,8 @@ core. The trim is taken once at 27 C and nominal supply.
 The table gives every row of the specification with its limit, its worst
 figure over the corners and where that occurs. The figures are from the
 sign-off run named in the README (``signoff run signoff/biquad.toml`` on
-commit 11e77f8), except the two model rows, which are from ``signoff sim
-signoff/biquad.toml model`` at each corner on the final tree after its
-sweeps were shortened. The source column says what was simulated:
+commit c7e53e1), except the two model rows, which are from ``signoff sim
+signoff/biquad.toml model`` at each corner on the final tree. The source column says what was simulated:
 "extracted core" has the integrator and the gain cell extracted from their
 layout and the other blocks as schematic.
 
@@ -233,49 +241,49 @@ layout and the other blocks as schematic.
      - Source
    * - function_typical
      - -1 to 1 dB
-     - -0.15 dB
+     - -0.19 dB
      - tt
      - function
      - extracted core
    * - function
      - -1 to 1 dB
-     - +0.83 dB
-     - fast_hot
+     - -0.59 dB
+     - slow_cold
      - function
      - extracted core
    * - bp_center_untrimmed
      - 80 to 120 kHz
-     - 95.9 to 113.0 kHz
+     - 90.6 to 107.2 kHz
      - slow_cold, fast_hot
      - ac
      - extracted core
    * - bp_center_trimmed
      - 97 to 103 kHz
-     - 99.6 to 100.65 kHz
+     - 99.25 to 99.98 kHz
      - fast_hot, tt
      - trim
      - extracted core
    * - tuning_linearity
      - 0.9 to 1.1
-     - 0.949
+     - 0.930
      - fast_hot
      - tuning
      - extracted core
    * - lp_q
      - 0.636 to 0.778
-     - 0.691 to 0.711
+     - 0.703 to 0.721
      - slow_cold, fast_hot
      - ac
      - extracted core
    * - lp_q_mismatch
      - 0.636 to 0.778
-     - 0.658 to 0.766, sigma 0.025
+     - 0.658 to 0.756
      - tt, 30 seeds
      - ac
      - extracted core
    * - lp_thd
      - at most 1 %
-     - 0.40 %
+     - 0.41 %
      - slow_cold
      - thd
      - extracted core
@@ -287,49 +295,49 @@ layout and the other blocks as schematic.
      - extracted core
    * - osc_start
      - at most 20 periods
-     - 1.10 periods
+     - 1.20 periods
      - slow_cold
      - testmode
      - extracted core
    * - count_vs_ac
      - 0.97 to 1.03
-     - 1.0098
-     - fast_hot
+     - 0.980 to 0.983
+     - slow_cold, fast_hot
      - testmode
      - extracted core
    * - power
      - at most 18 uW
-     - 12.7 uW
+     - 13.2 uW
      - tt
      - power
      - extracted core
    * - loop_stability
      - at least 45 degrees
-     - 51.8 degrees
-     - every corner
+     - 57.7 degrees
+     - slow_cold
      - stability
      - extracted core
    * - startup
      - at most 100 us
-     - 41.5 us
+     - 46.8 us
      - slow_cold
      - startup
      - extracted core
    * - model_agreement
      - 0.98 to 1.02
-     - 1.0006 to 1.0014
-     - slow_cold, fast_hot
+     - 0.9887
+     - tt
      - model
      - model against extracted core
    * - bp_dynamic_range (stretch)
      - at least 50 dB
-     - 41.17 dB, unmet (41.17 to 41.43)
-     - slow_cold
+     - 34.86 dB, unmet
+     - tt
      - model
      - model noise, extracted core THD
    * - tuning_1khz_hot (stretch)
      - 0.9 to 1.1
-     - 1.137, unmet
+     - 1.110, unmet
      - fast_hot, 70 C
      - tuning
      - extracted core
@@ -382,15 +390,33 @@ The project's own rows follow in the same form.
      - Where
      - Bench
      - Source
+   * - stopband_excess
+     - at most 3 dB
+     - 7.60 dB lowpass, 2.41 dB bandpass, unmet
+     - slow_cold
+     - ac
+     - extracted core
+   * - hp_peaking
+     - at most 0.5 dB
+     - 0.64 dB, unmet
+     - slow_cold
+     - ac
+     - extracted core
+   * - twotone_product
+     - at most -40 dB
+     - -32.7 dB, unmet
+     - slow_cold
+     - twotone
+     - extracted core
    * - osc_start_mismatch
      - at most 20 periods
-     - 15 of 30 seeds do not start, unmet
+     - 20 of 30 seeds do not start, one run failed, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
    * - count_vs_ac_mismatch
      - 0.97 to 1.03
-     - 10 of 30 seeds outside, unmet
+     - 7 of 30 seeds inside, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
@@ -421,9 +447,18 @@ Further figures of the same runs are given below for design use.
    * - Figure
      - Value
      - Bench, source
-   * - Lowpass Q read at the bandpass centre over the phase reading
-     - 1.009 to 1.025
-     - ac, extracted core
+   * - Lowpass Q read by its phase over the Q read at the bandpass centre
+     - 1.059
+     - ac, extracted core, tt
+   * - Lowpass, bandpass and highpass at 10 f0 over the second-order response
+     - +7.5, +2.3, -0.01 dB
+     - ac, extracted core, tt
+   * - Two-tone product at f0, 0.25 IB tones at 8 f0 and 9 f0, bandpass pin
+     - -33.4 dB below one tone
+     - twotone, extracted core, tt
+   * - Phase margin of the local loops at x, 10 kHz to 1 MHz settings
+     - 57.7 to 59.7 degrees
+     - stability, extracted core
    * - Bandpass output noise, 30 to 300 kHz
      - 0.78 to 0.93 nA rms in the model, 0.83 to 1.00 nA in .noise of the whole filter
      - model, extracted core
@@ -434,12 +469,15 @@ Further figures of the same runs are given below for design use.
      - 1.008 to 1.010
      - model
 
-Over 30 mismatch seeds, half of the parts do not grow in test mode, because
-the random loss of the integrators is as large as the test damping (design
-note 18), and the count of those that do moves by 0.65 times integrator 2's
-random loss (design note 20). The dynamic range is 9 dB below the stretch
+Over 30 mismatch seeds at tt, 8 parts grow in test mode and 20 do not,
+because the random loss of the integrators is as large as the test damping,
+which sits near -0.04 on the extracted core (design notes 18 and 24), and
+the count of those that do moves with integrator 2's random loss (design
+note 20). Only 7 of 30 count within 3 % of their AC centre. The dynamic range is 9 dB below the stretch
 row because the class-A filter's noise falls only with its capacitance
-(design note 21). The highpass response peaks by about 2 dB near 8 f0.
+(design note 21). The highpass response peaks by about 0.6 dB near 7 f0,
+and the lowpass stands above the second-order response near 10 f0 (design
+note 23).
 
 8. Model
 ========

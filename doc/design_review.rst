@@ -219,3 +219,149 @@ notes and the README.
      - minor
      - The feed is cut with comp_en; both copies are 90 units.
      - ``power``; ``function``.
+
+4. Review of the model landing
+==============================
+
+The landing that brought the model, the counter flow and the datasheet was
+reviewed as a design review, with clean-clone runs of CI and probe runs on
+the extracted core. Its entries, the repairs and the runs that show them
+are below.
+
+.. list-table:: Entries of the review of the model landing
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Repair
+     - Run, state
+   * - M1
+     - A clean clone failed CI: the two core faults built their layouts at
+       once and raced on the fixed file that the kit's PCell loader writes
+       and deletes in the temporary folder.
+     - serious
+     - Every layout build runs with a private TMPDIR in its own build
+       folder (``mk/layout.mk``).
+     - ``signoff run signoff/core.toml`` builds both fault layouts; CI on
+       clean clones (README). Fixed.
+   * - M2
+     - The highpass copy on b1 put the b1 pole near 7 f0, so the lowpass
+       and bandpass pins stood 9 and 5 dB above the second-order response
+       at 10 f0.
+     - serious
+     - The highpass copy has its own follower and base line, the bandpass
+       pin is a PMOS copy on m1a, and b1 carries only Q1 and Q2 (design
+       note 23).
+     - ``ac`` and ``tuning`` print each pin against the second-order
+       response; bandpass met, lowpass excess and highpass peaking on the
+       pending list with their figures (README).
+   * - M3
+     - The stability bench could not read below 51.83 degrees and missed
+       the peak of the loop at x1.
+     - serious
+     - Both capacitor lines held, reference at 100 Hz, peak searched over
+       the whole band, conversion in ``ennead/stability.py`` with tests
+       (design note 22). The reading of 44.4 degrees took the peak for the
+       Q; the same response is 49.2 degrees.
+     - ``stability`` at three settings and three corners; loop_stability
+       met (README). A 0.2 pF load on b1 lowers the figure by 2.7 degrees
+       (design note 22).
+   * - M4
+     - Two tones of 0.25 IB near 10 f0 made a product at f0 only 22 dB
+       below one tone.
+     - serious
+     - Follows from M2: the b1 pole moved from about 7 f0 to about 18 f0.
+       A faster b1 reaches -46 dB on the schematic but takes the lead that
+       the test mode and the counted centre need (design notes 23, 24).
+     - ``twotone`` bench, row twotone_product; on the pending list with
+       three recorded attempts.
+   * - M5
+     - The comparator's decision point moves when test rises.
+     - serious
+     - Not repaired here.
+     - Open, on the pending list.
+   * - M6
+     - The PMOS cascode bias has no headroom at the 1 MHz setting.
+     - moderate
+     - Not repaired here.
+     - Open, on the pending list.
+   * - M7
+     - loss1 against the bandpass pin copy; startup judged against its own
+       final state; comparator_lv_edge with one attempt; CI time without
+       margin.
+     - minor
+     - Not repaired here. loss1 now also carries the deliberate loss of
+       0.08 in integrator 1's feedback branch (design note 24), so it
+       reads near 7.8 %.
+     - Open, on the pending list; CI time in the README.
+   * - M8
+     - The test-mode mismatch rows.
+     - serious
+     - Not repaired here.
+     - Pending (review entry L6).
+
+5. Review of the changed plan
+=============================
+
+The base-line change was reviewed before it was built, by reading and hand
+calculation, from the specification, the plan and a description of the
+change. The version reviewed drove b1 at 1.07 IB through a second follower
+in the gain cell, set k to 1.5, put a 1 pF plate on x2 and balanced the two
+integrators' base-current losses against each other. Its faults and what
+became of them are below.
+
+.. list-table:: Faults found in the changed plan
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Handling
+     - Run, state
+   * - R1
+     - k = 1.5 covered about 0.07 of loop lag, which also makes the
+       test-mode damping near -0.14, so the ring limits within five
+       periods and the count runs into limiting.
+     - serious
+     - Confirmed: the testmode bench read a growth of 1.76 a period and a
+       count of 0.77. The x2 plate is removed, k is back to 90/64, the
+       feedback branch of integrator 1 carries a loss of 0.08 and the
+       damping path no lag (design note 24).
+     - ``testmode``: growth 1.13 and count 0.981 at tt on the extracted
+       core; count_vs_ac at every corner (README).
+   * - R2
+     - The random loss spread is wider than any window of linear growth.
+     - serious
+     - Not changed by this work; it is review entry L6.
+     - Pending (osc_start_mismatch, count_vs_ac_mismatch).
+   * - R3
+     - Integrator 2's deliberate negative loss reaches f0 through k, sets
+       a bandpass floor near -40 dB, and the loss formula had its sign
+       reversed.
+     - moderate
+     - Adopted: both integrators have Q2 at 36 units and 0.6 IB, so
+       integrator 2 is balanced alone; the comment gives the formula with
+       its sign.
+     - ``ac`` prints loss2: 0.07 % at tt (README).
+   * - R4
+     - By hand estimate neither local loop closes below its b pole.
+     - moderate
+     - The bench reads the loops directly; the x2 plate is gone.
+     - ``stability``: loop_stability met at every corner and setting
+       (README).
+   * - R5
+     - The lowpass Q mismatch row fails about one run in three.
+     - moderate
+     - The phase-read Q is centred near 0.71 with the Q trim plate on c2.
+     - lp_q_mismatch over 30 seeds (README).
+   * - R6
+     - The b1 follower split across two drawn cells is outside the common
+       centroid, and x1 and b1 wiring between cells is not extracted.
+     - moderate
+     - The second b1 follower is gone, so b1 and its devices sit in one
+       cell. x1 still joins the integrator and the gain cell (the highpass
+       follower), and that wire between cells is not extracted.
+     - Open for the wire between cells, noted in ``doc/layout.rst``.

@@ -26,7 +26,7 @@ join x1 through their cascodes in the filter. In the integrator the four
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
 0.2 pF plate from x to b sits below the block. The gain cell carries the
-0.35 pF Q trim plate (15.3 um square) from c2 to vss left of its spines.
+1.25 pF Q trim plate (28.9 um square) from c2 to vss left of its spines.
 ``doc/plots/core_layout.png`` shows both cells. It is written by
 ``doc/plot_layout.py`` from ``build/gds`` (``make plots`` runs it too), and
 the picture below was made from the GDS that the sign-off run of section 4
@@ -56,8 +56,8 @@ Every npn13G2 substrate is on vss.
      - 236 npn13G2 Nx = 1, 5 cap_cmim
      - 70 Nx = 1
    * - gain_cell
-     - 162.4 x 147.2
-     - 23,905
+     - 176.0 x 147.2
+     - 25,907
      - 218 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
      - 70 Nx = 1, 24 Nx = 4
 
@@ -185,7 +185,7 @@ The checks gave the results below.
      - 235 devices and 9 ports match
    * - extracted wiring, capacitance only
      - 618 fF
-     - 624 fF
+     - 627 fF
 
 The extracted netlists of that run give each net the wiring capacitance
 below, to all other nets together. Node x carries 199 fF, of which 109 fF is
@@ -212,7 +212,7 @@ not on x1.
      - 113, 86, 59
    * - gain_cell
      - c1, c2, vcr
-     - 115, 93, 89
+     - 115, 96, 89
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x

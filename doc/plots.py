@@ -19,7 +19,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ennead.measure import read_wrdata
+from ennead.measure import ideal_response, read_wrdata
 
 RUNS = ROOT / "build/signoff/biquad/spec"
 OUT = ROOT / "doc/plots"
@@ -27,10 +27,17 @@ OUT = ROOT / "doc/plots"
 
 def response():
     table = read_wrdata(RUNS / "ac/tt/ac.txt")
+    figures = post_figures(RUNS / "ac/tt/post.log")
+    center, q = 1e3 * figures["bp_center_khz"], figures["lp_q"]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name, label in (("i(vldlp)", "lowpass"), ("i(vldbp)", "bandpass"), ("i(vldhp)", "highpass")):
-        axis.semilogx(table.scale, 20 * np.log10(np.abs(table.complex(name))), label=label)
-    axis.set_ylim(-40, 5)
+    pins = (("i(vldlp)", "lowpass", "lowpass"), ("i(vldbp)", "bandpass", "bandpass"),
+            ("i(vldhp)", "highpass", "highpass"))
+    for (name, label, kind), color in zip(pins, ("C0", "C1", "C2")):
+        axis.semilogx(table.scale, 20 * np.log10(np.abs(table.complex(name))), color=color, label=label)
+        ideal = ideal_response(table.scale, kind, center, q)
+        axis.semilogx(table.scale, 20 * np.log10(np.abs(ideal)), ":", color=color)
+    axis.plot([], [], "k:", label="second order, same f0 and Q")
+    axis.set_ylim(-45, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_title("Pin currents over iin, 100 kHz setting, tt, extracted core")
@@ -38,6 +45,19 @@ def response():
     axis.legend()
     figure.tight_layout()
     figure.savefig(OUT / "response_tt.png")
+
+
+def post_figures(path):
+    """Figures printed as name = value by a post script."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return figures
 
 
 def tuning():

@@ -102,8 +102,11 @@ def _circuit(params, opened):
     fixture, found = re.subn(r"\bbiquad\s*\Z", "biquad_open", fixture.rstrip())
     if found != 1:
         raise MeasureError("fixture.inc: the biquad instance was not found")
-    return "\n".join([SOLVER, params, fixture, bias_scale(), f".include {ROOT / 'cells/biquad.sp'}",
-                      open_loop_cell(opened)])
+    # The 1 TOhm solver shunt of the sign-off options left the operating
+    # point of the loop opened at c2 singular at slow_cold, and 100 TOhm
+    # solves it. The shunt then leaks under 0.01 pA.
+    return "\n".join([SOLVER, ".option rshunt=1e14", params, fixture, bias_scale(),
+                      f".include {ROOT / 'cells/biquad.sp'}", open_loop_cell(opened)])
 
 
 def open_loop(params, name, test=False, opened="lpx", rterm=0.0, sweep=(1e3, 10e6)):

@@ -140,17 +140,21 @@ def fit(freq, runs, ib, at):
     low = _ratios(freq, runs, freq[0])
     step = 1.0 / (at * STEPS_PER_PERIOD)
 
-    w1, t1 = integrator(r["int1"], low["int1"].real, omega)
-    w2, t2 = integrator(r["int2"], low["int2"].real, omega)
+    # A lag shorter than the model can step is dropped, and the unity-gain
+    # frequency is read again without it, as for the paths below.
+    integrators = []
+    for name in ("int1", "int2"):
+        w, t = integrator(r[name], low[name].real, omega)
+        if 0 < t < SHORTEST_LAG * step:
+            w, t = omega / r[name].imag, 0.0
+        integrators.append((w, t))
+    (w1, t1), (w2, t2) = integrators
     paths = {}
     for name in ("damping", "test", "feedback", "bp", "lp", "hp"):
         gain, lag, phase = path(r[name], omega)
         if lag < SHORTEST_LAG * step:
             gain, lag = math.copysign(abs(r[name]), gain), 0.0
         paths[name] = (gain, lag, phase)
-    for t in (t1, t2):
-        if 0 < t < SHORTEST_LAG * step:
-            raise MeasureError(f"integrator lag {t:.3g} s is too short for the model step")
     parameters = Parameters(
         IB=ib, W1=w1, EPS1=low["int1"].real, T1=t1, W2=w2, EPS2=low["int2"].real, T2=t2,
         K_D=paths["damping"][0], TAU_D=paths["damping"][1],

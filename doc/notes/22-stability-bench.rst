@@ -48,8 +48,9 @@ The filter sweep is run first at each setting, unheld, and gives the
 bandpass centre, the damping phase and the lag of each in-loop node. These
 are now read at the fitted centre by interpolation rather than at the
 nearest sample, so they differ from the figures of design note 13 in the
-last digit. The bench solves with KLU, which takes about two thirds of the
-time of the default solver over its nine operating points.
+last digit. The bench first solved with KLU, which failed the operating
+point at one setting once the base lines changed (design note 23), so it
+uses the default solver.
 
 2 What the earlier bench could not read
 ---------------------------------------

@@ -20,13 +20,13 @@ only.
                  |     (test mode: only the net current is steered; a 1/15 positive copy   |
                  |      of the feedback line takes its place on x1)                        |
                  v                                                                         |
- iin --->( x1 sum: HP )---> integrator 1 --c1--+--> feedback mirror m1a --+--> x1 (lossless)|
-                 ^           (Q1..Q4, 10 pF)    |                          +--> x2 ----> integrator 2 --c2--+
-                 |                              +--> bandpass pin copy --> ibp            (Q1..Q4, 10 pF)   |
+ iin --->( x1 sum: HP )---> integrator 1 --c1--+--> feedback mirror m1a --+--> x1 (0.92, loss 0.08)
+                 ^   |       (Q1..Q4, 10 pF)    |                          +--> x2 ----> integrator 2 --c2--+
+                 |   |                          |                          +--> ibp (90/64)  (Q1..Q4, 10 pF)|
+                 |   +--> follower --> bh --> Q1 copy, less the m1a copy --> ihp                            |
                  |                              +------------------------------------------------------------+
                  |                                                 feedback mirror m2 --> x2, ilp, comparator
                  +------------------ lowpass copy of c2 (npn, cascoded) <-----------------------------------+
-   ihp <--- Q1 copy less the m1a copy
 
  ibias (PTAT) ---> bias bank (5-bit trim) ---> every IB of the filter, vcr, cascode gates
  comp_en ---> comparator with offset null (held by test) ---> comp_out ---> freq_counter (tester)
@@ -35,37 +35,37 @@ only.
 ## 2 Results
 
 The table below comes from one run of `signoff run signoff/biquad.toml` on
-commit 11e77f8, on 8 cores, worst over the corners tt, slow_cold (ss,
+commit c7e53e1, on 8 cores, worst over the corners tt, slow_cold (ss,
 2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The integrator and the gain
 cell are simulated from their extracted layout and the other blocks from
-the schematic; the column View says "extracted core". The two model rows
-are from `signoff sim signoff/biquad.toml model` at each corner on the
-final tree, whose model bench runs shorter sweeps and a shorter noise
-record than that commit's. The model is described in
-`doc/model.rst`. The counter_flow rows place and route the counter with
-OpenROAD-flow-scripts at its own slow and fast corners
+the schematic; the column View says "extracted core". In that run the
+model bench stopped on an integrator lag shorter than its time step; the
+model now drops such a lag, and the two model rows are from `signoff sim
+signoff/biquad.toml model` at each corner on the final tree. The model is
+described in `doc/model.rst`. The counter_flow rows place and route the
+counter with OpenROAD-flow-scripts at its own slow and fast corners
 (`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
 cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | -1 to 1 | -0.148 | dB | tt | function | extracted core | met |
-| function | -1 to 1 | 0.830 | dB | fast_hot | function | extracted core | met |
-| bp_center_untrimmed | 80 to 120 | 95.87 to 113.02 | kHz | slow_cold, fast_hot | ac | extracted core | met |
-| bp_center_trimmed | 97 to 103 | 99.59 to 100.65 | kHz | fast_hot, tt | trim | extracted core | met |
-| tuning_linearity | 0.9 to 1.1 | 0.9485 | | fast_hot | tuning | extracted core | met |
-| lp_q | 0.6364 to 0.7778 | 0.6908 to 0.7112 | | slow_cold, fast_hot | ac | extracted core | met |
-| lp_q_mismatch | 0.6364 to 0.7778 | 0.658 to 0.766, sigma 0.025 | | tt, 30 seeds | ac | extracted core | met |
-| lp_thd | at most 1 | 0.404 | % | slow_cold | thd | extracted core | met |
+| function_typical | -1 to 1 | -0.187 | dB | tt | function | extracted core | met |
+| function | -1 to 1 | -0.591 | dB | slow_cold | function | extracted core | met |
+| bp_center_untrimmed | 80 to 120 | 90.58 to 107.20 | kHz | slow_cold, fast_hot | ac | extracted core | met |
+| bp_center_trimmed | 97 to 103 | 99.25 to 99.98 | kHz | fast_hot, tt | trim | extracted core | met |
+| tuning_linearity | 0.9 to 1.1 | 0.9299 | | fast_hot | tuning | extracted core | met |
+| lp_q | 0.6364 to 0.7778 | 0.7029 to 0.7215 | | slow_cold, fast_hot | ac | extracted core | met |
+| lp_q_mismatch | 0.6364 to 0.7778 | 0.658 to 0.756 | | tt, 30 seeds | ac | extracted core | met |
+| lp_thd | at most 1 | 0.406 | % | slow_cold | thd | extracted core | met |
 | npn_vce | at most 1.5 | 1.335 | V | slow_cold | vce | extracted core | met |
-| osc_start | at most 20 | 1.10 | periods | slow_cold | testmode | extracted core | met |
-| count_vs_ac | 0.97 to 1.03 | 1.0098 | | fast_hot | testmode | extracted core | met |
-| power | at most 18 | 12.70 | uW | tt | power | extracted core | met |
-| loop_stability | at least 45 | 51.83 | deg | all | stability | extracted core | met |
-| startup | at most 100 | 41.5 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | 1.0006 to 1.0014 | | slow_cold, fast_hot | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 41.17 | dB | slow_cold | model | model noise, extracted-core THD | missed (stretch) |
-| tuning_1khz_hot | 0.9 to 1.1 | 1.137 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
+| osc_start | at most 20 | 1.20 | periods | slow_cold | testmode | extracted core | met |
+| count_vs_ac | 0.97 to 1.03 | 0.9803 to 0.9833 | | slow_cold | testmode | extracted core | met |
+| power | at most 18 | 13.19 | uW | tt | power | extracted core | met |
+| loop_stability | at least 45 | 57.71 | deg | slow_cold | stability | extracted core | met |
+| startup | at most 100 | 46.8 | us | slow_cold | startup | extracted core | met |
+| model_agreement | 0.98 to 1.02 | 0.9887 | | tt | model | model against extracted core | met |
+| bp_dynamic_range | at least 50 | 34.86 | dB | tt | model | model noise, extracted-core THD | missed (stretch) |
+| tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
 | counter_reset | at most 0 | 0 | | tt | counter_tb | RTL | met |
@@ -77,22 +77,27 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| osc_start_mismatch | at most 20 | 15 of 30 seeds do not start | periods | tt | testmode | extracted core | missed |
-| count_vs_ac_mismatch | 0.97 to 1.03 | 0 to 1.040, 10 of 30 outside | | tt | testmode | extracted core | missed |
+| stopband_excess | at most 3 | 7.21 to 7.60 (lowpass; bandpass 2.41) | dB | slow_cold | ac | extracted core | missed |
+| hp_peaking | at most 0.5 | 0.605 to 0.635 | dB | slow_cold | ac | extracted core | missed |
+| twotone_product | at most -40 | -34.4 to -32.7 | dB | slow_cold | twotone | extracted core | missed |
+| osc_start_mismatch | at most 20 | 20 of 30 seeds do not start, one run failed | periods | tt | testmode | extracted core | missed |
+| count_vs_ac_mismatch | 0.97 to 1.03 | 7 of 30 seeds inside | | tt | testmode | extracted core | missed |
 | comparator_offset | -0.01 to 0.01 | -0.0081 to 0.0076 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
 | comparator_hysteresis | at most 0.02 | 0.0048 | IB | slow_cold | comparator | schematic | met |
 | comparator_delay | at most 0.2 | 0.189 | us | slow_cold | comparator | schematic | met |
 
-Both test-mode mismatch rows miss because the random loss of the two
-integrators is as large as the test-mode damping; the cause and the three
-attempts are in `doc/notes/18-test-damping-spread.rst`. Even a test branch
-that starts every part leaves the count 0.65 times integrator 2's random
-loss away from the AC centre (`doc/notes/20-count-against-ac-over-mismatch.rst`). The
-dynamic range stays 9 dB below its stretch row, because the noise of a
-class-A log-domain filter falls only with its capacitance
-(`doc/notes/21-dynamic-range.rst`). The highpass
-response peaks by about 2 dB near 800 kHz at the 100 kHz setting, from the
-local loop at x, although the function row at 1 MHz is met.
+The lowpass pin still stands above the second-order response of its own
+f0 and Q near 10 f0, because its path crosses both mirror lines, and the
+two-tone product is set by the pole of the base line b1 and the extracted
+wiring on it (`doc/notes/23-base-lines.rst`). A faster b1 reached -46 dB
+on the schematic but took the lead that the test mode and the counted
+centre need (`doc/notes/24-test-mode-after-base-lines.rst`). Both
+test-mode mismatch rows miss because the random loss of the two
+integrators is as large as the test-mode damping, which now sits near
+-0.04 at tt (`doc/notes/18-test-damping-spread.rst`,
+`doc/notes/20-count-against-ac-over-mismatch.rst`). The dynamic range
+stays below its stretch row, because the noise of a class-A log-domain
+filter falls only with its capacitance (`doc/notes/21-dynamic-range.rst`).
 
 Each planted fault below is a patch that `signoff run` applies to a copy of
 the project, and each must make its row fail. All four were caught at every
@@ -103,7 +108,7 @@ corner where their row runs, in the clean-clone CI run of section 5.
 | counter_glitch_filter | biquad | counter_bench, 4 failures (RTL) |
 | test_branch_open | biquad | osc_start, no start at tt, slow_cold and fast_hot |
 | integrator_unit_mistyped | core | LVS of the integrator, 63 Q1 against 65 Q4 units |
-| damping_units_dropped | core | gain_k, 1.130 to 1.132 at the three corners against 1.40 to 1.425 |
+| damping_units_dropped | core | gain_k, 1.271 to 1.273 at the three corners against 1.405 to 1.421 |
 
 Only SIGNOFF PASS is signed off. The last line of the sign-off run is
 currently SIGNOFF OPEN: every row and part still open is listed, with its
