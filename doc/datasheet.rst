@@ -325,14 +325,14 @@ layout and the other blocks as schematic.
      - extracted core
    * - model_agreement
      - 0.98 to 1.02
-     - 0.9887
-     - tt
+     - 0.9871 to 0.9887
+     - fast_hot, tt
      - model
      - model against extracted core
    * - bp_dynamic_range (stretch)
      - at least 50 dB
-     - 34.86 dB, unmet
-     - tt
+     - 34.30 dB, unmet (34.30 to 35.03)
+     - fast_hot
      - model
      - model noise, extracted core THD
    * - tuning_1khz_hot (stretch)

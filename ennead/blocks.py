@@ -6,7 +6,7 @@ import re
 
 from ennead.measure import MeasureError, read_wrdata
 from ennead.netlist import subcircuits
-from ennead.spice import ROOT, project_text, run_deck, run_folder
+from ennead.spice import ROOT, SimulationError, project_text, run_deck, run_folder
 from ennead.testmode import SOLVER, bias_scale, circuit
 
 CELLS = ("bias_bank", "integrator", "gain_cell", "output_mirrors", "comparator")
@@ -54,6 +54,12 @@ vlpx   lpx lpxq 0
 """),
 }
 
+# Solver shunts from every node to ground, tried in turn. With the 1 TOhm of
+# the sign-off options the loop opened at c2 found no operating point at
+# slow_cold, and with 100 TOhm the test-mode loop found none at tt, so the
+# loop opened at c2 tries 100 TOhm first and every other deck 1 TOhm.
+SHUNTS = (1e12, 1e14)
+
 # block responses, each into an npn collector or a pin load, per 1 A of drive
 VECTORS = {
     "y1": "i(v.xdut.vo1)",
@@ -97,15 +103,12 @@ def open_loop_cell(opened):
                       elements.strip(), ".ends biquad_open"])
 
 
-def _circuit(params, opened):
+def _circuit(params, opened, shunt=SHUNTS[0]):
     fixture = project_text("benches/fixture.inc")
     fixture, found = re.subn(r"\bbiquad\s*\Z", "biquad_open", fixture.rstrip())
     if found != 1:
         raise MeasureError("fixture.inc: the biquad instance was not found")
-    # The 1 TOhm solver shunt of the sign-off options left the operating
-    # point of the loop opened at c2 singular at slow_cold, and 100 TOhm
-    # solves it. The shunt then leaks under 0.01 pA.
-    return "\n".join([SOLVER, ".option rshunt=1e14", params, fixture, bias_scale(),
+    return "\n".join([SOLVER, f".option rshunt={shunt:g}", params, fixture, bias_scale(),
                       f".include {ROOT / 'cells/biquad.sp'}", open_loop_cell(opened)])
 
 
@@ -117,8 +120,18 @@ def open_loop(params, name, test=False, opened="lpx", rterm=0.0, sweep=(1e3, 10e
     """
     level = "{vdd}" if test else "0"
     drive = "0" if opened == "c2" else "1"
+    shunts = SHUNTS[::-1] if opened == "c2" else SHUNTS
+    for shunt in shunts:
+        try:
+            return _open_loop_run(params, name, level, drive, opened, rterm, sweep, shunt)
+        except SimulationError:
+            if shunt == shunts[-1]:
+                raise
+
+
+def _open_loop_run(params, name, level, drive, opened, rterm, sweep, shunt):
     body = "\n".join([
-        _circuit(params, opened),
+        _circuit(params, opened, shunt),
         f".param rterm={rterm:.6g}",
         f"isig     0 iin dc 0 ac {drive}",
         f"vtestsrc ntest 0 {level}",

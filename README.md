@@ -41,7 +41,8 @@ cell are simulated from their extracted layout and the other blocks from
 the schematic; the column View says "extracted core". In that run the
 model bench stopped on an integrator lag shorter than its time step; the
 model now drops such a lag, and the two model rows are from `signoff sim
-signoff/biquad.toml model` at each corner on the final tree. The model is
+signoff/biquad.toml model` at tt and from the clean-clone run of section 5
+at slow_cold and fast_hot. The model is
 described in `doc/model.rst`. The counter_flow rows place and route the
 counter with OpenROAD-flow-scripts at its own slow and fast corners
 (`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
@@ -63,8 +64,8 @@ cells alone.
 | power | at most 18 | 13.19 | uW | tt | power | extracted core | met |
 | loop_stability | at least 45 | 57.71 | deg | slow_cold | stability | extracted core | met |
 | startup | at most 100 | 46.8 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | 0.9887 | | tt | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 34.86 | dB | tt | model | model noise, extracted-core THD | missed (stretch) |
+| model_agreement | 0.98 to 1.02 | 0.9871 to 0.9887 | | fast_hot, tt | model | model against extracted core | met |
+| bp_dynamic_range | at least 50 | 34.30 to 35.03 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
@@ -154,16 +155,17 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone of commit e913bdc with an empty HOME took
-26.4 minutes of wall time on 8 cores and ended SIGNOFF PASS on
-`signoff/core.toml` and SIGNOFF OPEN on `signoff/biquad.toml` (24 of 26 rows
-met, the two test-mode mismatch rows on the pending list). pytest took 40 s
-(134 passed), the spec stage of `signoff/biquad.toml` 23 minutes and its
-faults stage 2.3 minutes. The spec stage is bound by throughput: its runs
-add up to about 220 job-minutes on eight slots, 44 % of them the 30
-mismatch seeds of the test-mode bench, 5 % the model bench and under 1 %
-the counter flow. The same run of commit db71439, whose code is the same,
-took 31.6 minutes 45 minutes earlier, with each job 1.3 to 1.7 times slower
-than in the later run, so the wall time follows the load of the host. A run
-of commit 9634892, which still planted the damping fault in the biquad
-configuration, took 37.9 minutes.
+`bash .ci/run` in a fresh clone of commit 433c9ca with an empty HOME took
+40.4 minutes of wall time on 8 cores, past the 30-minute aim. pytest took
+44 s (227 passed), `signoff/core.toml` ended SIGNOFF PASS with both faults
+caught, and the spec stage of `signoff/biquad.toml` took 35 minutes. That
+run ended SIGNOFF FAIL on one row: the model bench at tt found no operating
+point for the test-mode loop opened at lpx with the 100 TOhm shunt that
+the model then used throughout. Every other locked row was met at every
+corner, the open rows were all on the pending list, and the two planted
+faults of the biquad configuration were caught. The loop opened at c2 now
+runs with the 100 TOhm shunt first and every other open-loop deck with the
+1 TOhm of the sign-off options, each retried with the other
+(`doc/model.rst`). The clean-clone run read 0.98791 at slow_cold and
+0.98707 at fast_hot. The spec stage took 23 minutes in the previous
+landing; the two-tone bench adds about 1.5 minutes a corner.
