@@ -502,9 +502,14 @@ extraction). Their floorplan and extracted figures are in
 10. Plots
 =========
 
-The plots are made by ``doc/plots.py`` (``make plots``) from the runs of
-the sign-off run named in section 7, with the integrator and the gain cell
-extracted.
+The plots are made by ``doc/plots.py`` (``make plots``) from the runs of a
+sign-off run, with the integrator and the gain cell extracted. Only the
+layout plot is renewed for this circuit. The others are still those of the
+sign-off run of commit 11e77f8, the circuit before the base-line change
+(design note 23), because the plotting package was not installed on the
+machine of this revision; ``make plots`` after a sign-off run renews them,
+and the response plot then shows each pin beside the second-order response
+of its own f0 and Q.
 
 .. image:: plots/tuning.png
 .. image:: plots/response_tt.png
