@@ -325,8 +325,8 @@ layout and the other blocks as schematic.
      - extracted core
    * - model_agreement
      - 0.98 to 1.02
-     - 0.9871 to 0.9887
-     - fast_hot, tt
+     - 0.9871 to 0.9888
+     - fast_hot, slow_cold
      - model
      - model against extracted core
    * - bp_dynamic_range (stretch)

@@ -41,8 +41,8 @@ cell are simulated from their extracted layout and the other blocks from
 the schematic; the column View says "extracted core". In that run the
 model bench stopped on an integrator lag shorter than its time step; the
 model now drops such a lag, and the two model rows are from `signoff sim
-signoff/biquad.toml model` at tt and from the clean-clone run of section 5
-at slow_cold and fast_hot. The model is
+signoff/biquad.toml model` at tt and slow_cold on the final tree and from
+the clean-clone run of section 5 at fast_hot. The model is
 described in `doc/model.rst`. The counter_flow rows place and route the
 counter with OpenROAD-flow-scripts at its own slow and fast corners
 (`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
@@ -64,7 +64,7 @@ cells alone.
 | power | at most 18 | 13.19 | uW | tt | power | extracted core | met |
 | loop_stability | at least 45 | 57.71 | deg | slow_cold | stability | extracted core | met |
 | startup | at most 100 | 46.8 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | 0.9871 to 0.9887 | | fast_hot, tt | model | model against extracted core | met |
+| model_agreement | 0.98 to 1.02 | 0.9871 to 0.9888 | | fast_hot, slow_cold | model | model against extracted core | met |
 | bp_dynamic_range | at least 50 | 34.30 to 35.03 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
