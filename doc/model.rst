@@ -93,8 +93,9 @@ A lag shorter than two steps would make the step unstable and is left out
 of the model. Such a lag is under 0.6 degrees at the centre. This holds for
 the integrators too, whose unity-gain frequency is then read again without
 the lag. The loop opened at c2 first runs with a 100 TOhm solver shunt and every
-other open-loop deck with the 1 TOhm of the sign-off options, and each
-runs again with the other shunt if it finds no operating point: the loop
+other open-loop response deck with the 1 TOhm of the sign-off options, and
+each runs again with the other shunt if it finds no operating point (the
+open-loop noise decks use 1 TOhm and are not run again): the loop
 opened at c2 found none at slow_cold with 1 TOhm, and the test-mode loop
 none at tt with 100 TOhm. The bench
 prints every parameter and the phase of every path at the centre, so the
