@@ -11,6 +11,10 @@ bsig 0 iin i = 0.1*ibset*(temper+273.15)/300.15*(sin(2*pi*10k*time)
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
+* KLU factors the extracted core's matrix in a third of the time of the
+* default solver, with the same time steps
+.option klu
+
 .control
 set num_threads=1
 tran 20n 300u 0 20n

@@ -9,6 +9,10 @@ bsig     0 iin i = 0.5*ibset*(temper+273.15)/300.15*sin(2*pi*20k*time)
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
+* KLU factors the extracted core's matrix in a third of the time of the
+* default solver, with the same time steps
+.option klu
+
 .control
 set num_threads=1
 tran 0.1u 300u 0 0.1u

@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ennead.measure import ideal_response, read_wrdata
+from ennead.testmode import KICK
 
 RUNS = ROOT / "build/signoff/biquad/spec"
 OUT = ROOT / "doc/plots"
@@ -90,7 +91,7 @@ def test_mode():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     top.plot(time, table["i(vldbp)"] * 1e9, linewidth=0.8)
     top.set_ylabel("ibp (nA)")
-    top.set_title("Test mode at tt, extracted core: kick at 21 us")
+    top.set_title(f"Test mode at tt, extracted core: kick at {KICK * 1e6:.0f} us")
     bottom.plot(time, table["v(comp_out)"], linewidth=0.8)
     bottom.set_ylabel("comp_out (V)")
     bottom.set_xlabel("time (us)")

@@ -15,13 +15,13 @@ from ennead.spice import include_files, project_text, run_deck, run_folder
 # ---- tester sequence, in seconds ---------------------------------------------
 # All three steps fall within one period. The counter is started after the
 # kick, because raising test itself steps the loop and the comparator, and
-# that edge must not open the count.
-COMP_ON = 2e-6
-TEST_RISE = 20e-6
-KICK = 21e-6
+# that edge must not open the count. The counter needs the first edge after
+# START and eight periods more, and STOP leaves room for periods 25 % long.
+TEST_RISE = 8e-6
+KICK = 9e-6
 KICK_WIDTH = 1e-6
-START = 23e-6
-STOP = 140e-6
+START = 11e-6
+STOP = 128e-6
 
 CLOCK = 10e6
 # the tester's own test edge and the slowest edge the datasheet allows, with
@@ -86,9 +86,10 @@ def ac_center(params, name="ac", extra=""):
 def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     """Run the tester's sequence and return the oscillation and the count.
 
-    The comparator is enabled early and settles. Test then rises, the loop is
-    kicked and the counter is started within one period, so no disturbance
-    grows before the count begins.
+    The comparator is already enabled at the operating point, so its null has
+    settled when test rises (the comparator bench runs the enable itself).
+    Test then rises, the loop is kicked and the counter is started within one
+    period, so no disturbance grows before the count begins.
 
     Icarus behind d_cosim cannot step back in time, and the filter's transient
     rejects steps, so the comparator output is recorded and replayed into the
@@ -96,7 +97,9 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     """
     body = "\n".join([
         circuit(params, extra),
-        f"vcompsrc ncomp 0 pwl(0 0 {COMP_ON} 0 {COMP_ON + 100e-9} {{vdd}})",
+        # KLU factors the extracted core in a third of the time, same steps
+        ".option klu",
+        "vcompsrc ncomp 0 {vdd}",
         f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + edge} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
         f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
