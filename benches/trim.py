@@ -11,7 +11,7 @@ from ennead.trim import TrimRejected, trim_code
 
 # counted over AC frequency at tt on the extracted core, count_ratio of the
 # testmode bench (signoff sim signoff/biquad.toml testmode --corner tt)
-COUNT_TO_AC = 0.981
+COUNT_TO_AC = 0.978
 
 # the tester runs at 27 C and nominal supplies on this corner's process
 nominal = "\n".join([".temp 27", ".param vdd=2.5", ".param vddd=1.2"])

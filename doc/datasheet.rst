@@ -214,7 +214,7 @@ input offset, feed included, while test is low. It then raises test (edge
 starts the counter within one period. The counter counts its 10 MHz clock
 over the eight periods that follow the first comparator edge after start
 and shifts out the count N. A count outside 602 to 986 rejects the part.
-Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 0.981,
+Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 0.978,
 the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
 core. The trim is taken once at 27 C and nominal supply.
 

@@ -255,8 +255,10 @@ are below.
        pin is a PMOS copy on m1a, and b1 carries only Q1 and Q2 (design
        note 23).
      - ``ac`` and ``tuning`` print each pin against the second-order
-       response; bandpass met, lowpass excess and highpass peaking on the
-       pending list with their figures (README).
+       response. Bandpass met. Highpass peaking met (0.25 to 0.34 dB) once
+       the integrator's b line was redrawn with 105 fF of wiring in place of
+       154 fF (design note 25). Lowpass excess on the pending list with its
+       figure (README).
    * - M3
      - The stability bench could not read below 51.83 degrees and missed
        the peak of the loop at x1.
@@ -272,9 +274,10 @@ are below.
      - Two tones of 0.25 IB near 10 f0 made a product at f0 only 22 dB
        below one tone.
      - serious
-     - Follows from M2: the b1 pole moved from about 7 f0 to about 18 f0.
-       A faster b1 reaches -46 dB on the schematic but takes the lead that
-       the test mode and the counted centre need (design notes 23, 24).
+     - Follows from M2: the b1 pole moved from about 7 f0 to about 18 f0,
+       and the redrawn b line raised it further (design note 25). A faster
+       b1 reaches -46 dB on the schematic but takes the lead that the test
+       mode and the counted centre need (design notes 23, 24).
      - ``twotone`` bench, row twotone_product; on the pending list with
        three recorded attempts.
    * - M5

@@ -21,7 +21,13 @@ contacted to Metal1 rails, which a Metal1 bar under the vss spine joins.
 
 The spine of x is placed next to the array in the integrator, and the
 spine of x1 is placed there in the gain cell, followed by d and lpx, which
-join x1 through their cascodes in the filter. In the integrator the four
+join x1 through their cascodes in the filter. The base line b of the
+integrator is kept light, because its wiring capacitance lowers the pole of
+the local loop at x and peaks the highpass response near 7 f0 (design
+note 25). b runs on minimum-width tracks to a short, narrow spine placed
+beside the array, each pair of Q1 rows shares one b track between its
+facing bases, and the Q3 units of the follower rows are strapped on Metal4
+to the c tracks of the rows outside, so no c track runs beside b. In the integrator the four
 2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
@@ -51,8 +57,8 @@ Every npn13G2 substrate is on vss.
      - Devices
      - Dummy units
    * - integrator
-     - 222.6 x 125.9
-     - 28,016
+     - 223.6 x 125.9
+     - 28,142
      - 236 npn13G2 Nx = 1, 5 cap_cmim
      - 70 Nx = 1
    * - gain_cell
@@ -80,7 +86,11 @@ The unit arrays are interleaved by row. Every plan is symmetric under a half
 turn about the centre of its array, so each device has its centroid there,
 and a dummy unit closes both ends of every row. Rows of Q1 and Q4 keep x
 away from o and b away from c, which a checkerboard of Q1 and Q4 units would
-put side by side in every row.
+put side by side in every row. One Q1 row and one Q4 row on each side of
+the centre are drawn mirrored, so that the Q1 rows of a pair face each
+other across their shared b track. Q1 and Q4 then each hold half of their
+units in either orientation, and both centroids lie 0.225 um above the
+array centre, where they still coincide.
 
 The integrator has the rows below, from top to bottom (``-`` is a dummy, the
 digits name Q1 to Q4). Q2 (36 units) takes the middle twelve units of three
@@ -167,7 +177,7 @@ changes ends from row to row.
 
 The figures of this section are from the extracted layout, made by
 ``signoff run signoff/core.toml`` on the tree of this landing, unless another
-run is named. That run signed both cells off (SIGNOFF PASS) in 20 s.
+run is named. That run signed both cells off (SIGNOFF PASS) in 55 s.
 
 The checks gave the results below.
 
@@ -184,12 +194,15 @@ The checks gave the results below.
      - 241 devices and 6 ports match
      - 235 devices and 9 ports match
    * - extracted wiring, capacitance only
-     - 618 fF
+     - 573 fF
      - 627 fF
 
 The extracted netlists of that run give each net the wiring capacitance
-below, to all other nets together. Node x carries 199 fF, of which 109 fF is
-to vss. The wiring of d and lpx sits on the sources of their NMOS cascodes,
+below, to all other nets together. Node x carries 195 fF, of which 107 fF is
+to vss, and b carries 105 fF, of which 64 fF is to vss. About 49 fF of b
+lies in the metal of the npn13G2 PCells themselves (0.30 fF on each Q1 base
+strip and 0.8 fF on each Q2 emitter), which the routing cannot reach.
+Before the b line was redrawn it carried 154 fF. The wiring of d and lpx sits on the sources of their NMOS cascodes,
 not on x1.
 
 .. list-table::
@@ -200,10 +213,10 @@ not on x1.
      - Extracted (fF)
    * - integrator
      - x, b, c, o
-     - 199, 154, 236, 83
+     - 195, 105, 211, 83
    * - integrator
      - vcr
-     - 130
+     - 129
    * - gain_cell
      - x1, bh
      - 82, 144
@@ -236,9 +249,9 @@ the same decks.
      - Schematic, tt
    * - integrator_corner (kHz)
      - 85 to 100
-     - 93.7
-     - 94.4
-     - 89.9
+     - 93.9
+     - 94.6
+     - 90.1
      - 95.1
    * - gain_k
      - 1.405 to 1.421
@@ -258,7 +271,7 @@ The corner of a bare 10 pF was found from the schematic deck of that
 c and its flat gain read at 100 Hz. It read 9.746 kHz against 95.05 kHz
 without the addition, which puts 0.28 pF of device capacitance on c
 and the bare corner at 97.7 kHz. The extracted wiring lowers the tt corner by
-a further 1.4 %.
+a further 1.3 %.
 
 The limits of both rows were checked against variants of the decks and
 extracted netlists of the sign-off run, edited and run by hand in ngspice at

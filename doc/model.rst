@@ -97,7 +97,9 @@ other open-loop response deck with the 1 TOhm of the sign-off options, and
 each runs again with the other shunt if it finds no operating point (the
 open-loop noise decks use 1 TOhm and are not run again): the loop
 opened at c2 found none at slow_cold with 1 TOhm, and the test-mode loop
-none at tt with 100 TOhm. The bench
+none at tt with 100 TOhm. These decks switch off ngspice's transient
+operating point, which ran past 20 minutes on the loop opened at c2 of the
+redrawn core at tt before the other shunt was tried. The bench
 prints every parameter and the phase of every path at the centre, so the
 excess phases of design review F8 are read from each run.
 

@@ -57,7 +57,8 @@ vlpx   lpx lpxq 0
 # Solver shunts from every node to ground, tried in turn. With the 1 TOhm of
 # the sign-off options the loop opened at c2 found no operating point at
 # slow_cold, and with 100 TOhm the test-mode loop found none at tt, so the
-# loop opened at c2 tries 100 TOhm first and every other deck 1 TOhm.
+# loop opened at c2 tries 100 TOhm first and every other deck 1 TOhm. Which
+# one converges moves with the layout, so each deck falls back to the other.
 SHUNTS = (1e12, 1e14)
 
 # block responses, each into an npn collector or a pin load, per 1 A of drive
@@ -137,6 +138,10 @@ def _open_loop_run(params, name, level, drive, opened, rterm, sweep, shunt):
         f"vtestsrc ntest 0 {level}",
         f"vcompsrc ncomp 0 {level}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        # ngspice's transient operating point, its last resort after source
+        # stepping, ran past 20 minutes on the loop opened at c2, so it is
+        # switched off and a failed operating point moves to the other shunt
+        "optran 1 1 1 0 0 0",
         "op", "print i(v.xdut.vo1) i(v.xdut.vo2)", f"ac dec 100 {sweep[0]:g} {sweep[1]:g}",
         f"wrdata {name}.txt {' '.join(VECTORS.values())}", ".endc"])
     output = run_deck(name, body)

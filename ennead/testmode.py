@@ -10,7 +10,8 @@ import numpy as np
 
 from ennead.measure import (MeasureError, bandpass_center, decode_word_timed,
                             peak_per_interval, read_wrdata, rising_edges)
-from ennead.spice import include_files, project_text, run_deck, run_folder
+from ennead.spice import (SimulationError, include_files, project_text, run_deck,
+                          run_folder)
 
 # ---- tester sequence, in seconds ---------------------------------------------
 # All three steps fall within one period. The counter is started after the
@@ -95,10 +96,8 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     rejects steps, so the comparator output is recorded and replayed into the
     counter in a second run. The counter drives nothing in the filter.
     """
-    body = "\n".join([
+    stimulus = "\n".join([
         circuit(params, extra),
-        # KLU factors the extracted core in a third of the time, same steps
-        ".option klu",
         "vcompsrc ncomp 0 {vdd}",
         f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + edge} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
@@ -106,7 +105,14 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran 20n {STOP} 0 50n",
         f"wrdata {name}.txt v(comp_out) i(vldbp)", ".endc"])
-    run_deck(name, body)
+
+    # KLU factors the extracted core in a third of the time with the same
+    # steps, but lost the operating point of one mismatch seed that the
+    # default solver finds, so a failed run is repeated without it.
+    try:
+        run_deck(name, ".option klu\n" + stimulus)
+    except SimulationError:
+        run_deck(name, stimulus)
     run = read_wrdata(run_folder() / f"{name}.txt")
     time = run.scale
 
