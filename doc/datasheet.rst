@@ -223,9 +223,8 @@ core. The trim is taken once at 27 C and nominal supply.
 
 The table gives every row of the specification with its limit, its worst
 figure over the corners and where that occurs. The figures are from the
-sign-off run named in the README (``signoff run signoff/biquad.toml`` on
-commit c7e53e1), except the two model rows, which are from ``signoff sim
-signoff/biquad.toml model`` at each corner on the final tree. The source column says what was simulated:
+clean-clone CI run named in the README (``signoff run
+signoff/biquad.toml`` on commit 0f9bb86). The source column says what was simulated:
 "extracted core" has the integrator and the gain cell extracted from their
 layout and the other blocks as schematic.
 
@@ -241,43 +240,43 @@ layout and the other blocks as schematic.
      - Source
    * - function_typical
      - -1 to 1 dB
-     - -0.19 dB
+     - -0.50 dB
      - tt
      - function
      - extracted core
    * - function
      - -1 to 1 dB
-     - -0.59 dB
+     - -0.89 dB
      - slow_cold
      - function
      - extracted core
    * - bp_center_untrimmed
      - 80 to 120 kHz
-     - 90.6 to 107.2 kHz
+     - 90.3 to 106.9 kHz
      - slow_cold, fast_hot
      - ac
      - extracted core
    * - bp_center_trimmed
      - 97 to 103 kHz
-     - 99.25 to 99.98 kHz
-     - fast_hot, tt
+     - 98.95 to 99.73 kHz
+     - fast_hot, slow_cold
      - trim
      - extracted core
    * - tuning_linearity
      - 0.9 to 1.1
-     - 0.930
+     - 0.929
      - fast_hot
      - tuning
      - extracted core
    * - lp_q
      - 0.636 to 0.778
-     - 0.703 to 0.721
+     - 0.710 to 0.730
      - slow_cold, fast_hot
      - ac
      - extracted core
    * - lp_q_mismatch
      - 0.636 to 0.778
-     - 0.658 to 0.756
+     - 0.665 to 0.764
      - tt, 30 seeds
      - ac
      - extracted core
@@ -295,13 +294,13 @@ layout and the other blocks as schematic.
      - extracted core
    * - osc_start
      - at most 20 periods
-     - 1.20 periods
+     - 1.21 periods
      - slow_cold
      - testmode
      - extracted core
    * - count_vs_ac
      - 0.97 to 1.03
-     - 0.980 to 0.983
+     - 0.976 to 0.980
      - slow_cold, fast_hot
      - testmode
      - extracted core
@@ -313,25 +312,25 @@ layout and the other blocks as schematic.
      - extracted core
    * - loop_stability
      - at least 45 degrees
-     - 57.7 degrees
+     - 58.6 degrees
      - slow_cold
      - stability
      - extracted core
    * - startup
      - at most 100 us
-     - 46.8 us
+     - 47.1 us
      - slow_cold
      - startup
      - extracted core
    * - model_agreement
      - 0.98 to 1.02
-     - 0.9871 to 0.9888
+     - 0.9831 to 0.9849
      - fast_hot, slow_cold
      - model
      - model against extracted core
    * - bp_dynamic_range (stretch)
      - at least 50 dB
-     - 34.30 dB, unmet (34.30 to 35.03)
+     - 34.22 dB, unmet (34.22 to 35.01)
      - fast_hot
      - model
      - model noise, extracted core THD
@@ -392,31 +391,31 @@ The project's own rows follow in the same form.
      - Source
    * - stopband_excess
      - at most 3 dB
-     - 7.60 dB lowpass, 2.41 dB bandpass, unmet
+     - 6.83 dB lowpass, unmet (bandpass 2.08 dB)
      - slow_cold
      - ac
      - extracted core
    * - hp_peaking
      - at most 0.5 dB
-     - 0.64 dB, unmet
+     - 0.34 dB
      - slow_cold
      - ac
      - extracted core
    * - twotone_product
      - at most -40 dB
-     - -32.7 dB, unmet
+     - -34.0 dB, unmet
      - slow_cold
      - twotone
      - extracted core
    * - osc_start_mismatch
      - at most 20 periods
-     - 20 of 30 seeds do not start, one run failed, unmet
+     - 17 of 30 seeds do not start, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
    * - count_vs_ac_mismatch
      - 0.97 to 1.03
-     - 7 of 30 seeds inside, unmet
+     - 9 of 30 seeds inside, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
@@ -448,36 +447,38 @@ Further figures of the same runs are given below for design use.
      - Value
      - Bench, source
    * - Lowpass Q read by its phase over the Q read at the bandpass centre
-     - 1.059
+     - 1.066
      - ac, extracted core, tt
    * - Lowpass, bandpass and highpass at 10 f0 over the second-order response
-     - +7.5, +2.3, -0.01 dB
+     - +6.6, +1.9, -0.36 dB
      - ac, extracted core, tt
    * - Two-tone product at f0, 0.25 IB tones at 8 f0 and 9 f0, bandpass pin
-     - -33.4 dB below one tone
+     - -34.8 dB below one tone
      - twotone, extracted core, tt
    * - Phase margin of the local loops at x, 10 kHz to 1 MHz settings
-     - 57.7 to 59.7 degrees
+     - 58.6 to 60.7 degrees
      - stability, extracted core
    * - Bandpass output noise, 30 to 300 kHz
-     - 0.78 to 0.93 nA rms in the model, 0.83 to 1.00 nA in .noise of the whole filter
+     - 0.97 to 1.16 nA rms in the model, 1.02 to 1.21 nA in .noise of the whole filter
      - model, extracted core
-   * - Bandpass THD at 1.29 IB at the pin, tt
-     - 1.79 %
+   * - Bandpass THD of the transistors at the model's 1 % level (0.82 IB at the pin), tt
+     - 1.71 %
      - model (transistor tone), extracted core
    * - Model count over model centre in test mode
-     - 1.008 to 1.010
+     - 0.999 to 1.000
      - model
 
-Over 30 mismatch seeds at tt, 8 parts grow in test mode and 20 do not,
+Over 30 mismatch seeds at tt, 13 parts grow in test mode and 17 do not,
 because the random loss of the integrators is as large as the test damping,
-which sits near -0.04 on the extracted core (design notes 18 and 24), and
-the count of those that do moves with integrator 2's random loss (design
-note 20). Only 7 of 30 count within 3 % of their AC centre. The dynamic range is 9 dB below the stretch
-row because the class-A filter's noise falls only with its capacitance
-(design note 21). The highpass response peaks by about 0.6 dB near 7 f0,
-and the lowpass stands above the second-order response near 10 f0 (design
-note 23).
+which sits near -0.05 on the extracted core (design notes 18, 24 and 25),
+and the count of those that do moves with integrator 2's random loss
+(design note 20). Only 9 of 30 count within 3 % of their AC centre. The
+dynamic range is about 15 dB below the stretch row because the class-A filter's
+noise falls only with its capacitance (design note 21). The lowpass stands
+above the second-order response near 10 f0 (design note 23). The highpass
+pin at 1 MHz, 11 f0 at slow_cold, is set by the pole of its follower line
+near 27 f0, so the function row keeps 0.11 dB to its limit there (design
+note 25).
 
 8. Model
 ========
@@ -486,8 +487,9 @@ note 23).
 with class-A clipping, the excess phase of each integrator and path, lags
 that move with the current they carry, noise and the test mode. Its
 parameters come from open-loop runs of the cells at the same corner, and it
-agrees with the transistors on the bandpass centre within 0.15 % at the
-100 kHz setting and 1.1 % at 1 MHz. ``doc/model.rst`` describes it.
+places the bandpass centre 1.5 to 1.7 % below that of the transistors at the
+100 kHz setting (model_agreement in the run named above).
+``doc/model.rst`` describes it.
 
 9. Layout
 =========
@@ -502,14 +504,10 @@ extraction). Their floorplan and extracted figures are in
 10. Plots
 =========
 
-The plots are made by ``doc/plots.py`` (``make plots``) from the runs of a
-sign-off run, with the integrator and the gain cell extracted. Only the
-layout plot is renewed for this circuit. The others are still those of the
-sign-off run of commit 11e77f8, the circuit before the base-line change
-(design note 23), because the plotting package was not installed on the
-machine of this revision; ``make plots`` after a sign-off run renews them,
-and the response plot then shows each pin beside the second-order response
-of its own f0 and Q.
+The plots are made by ``doc/plots.py`` (``make plots``) from the runs of
+the clean-clone CI run of commit 0f9bb86, with the integrator and the gain
+cell extracted. The response plot shows each pin beside the second-order
+response of its own f0 and Q.
 
 .. image:: plots/tuning.png
 .. image:: plots/response_tt.png

@@ -45,9 +45,10 @@ x1 to b1 plate 100 fF larger                0.64 dB          1.050 at 5.6 f0
 2 Result
 --------
 
-The sign-off run of commit 0775759 (``signoff run signoff/biquad.toml``,
-extracted core, three corners) gives the figures below against the
-clean-clone run of commit 433c9ca, which had the previous core.
+The clean-clone CI run of commit 0f9bb86 (``signoff run
+signoff/biquad.toml``, extracted core, three corners) gives the figures
+below against the clean-clone run of commit 433c9ca, which had the previous
+core.
 
 =============================  ===================  ===================
 Figure                         b at 154 fF          b at 105 fF

@@ -34,38 +34,34 @@ only.
 
 ## 2 Results
 
-The table below comes from one run of `signoff run signoff/biquad.toml` on
-commit c7e53e1, on 8 cores, worst over the corners tt, slow_cold (ss,
-2.375 V, 0 C) and fast_hot (ff, 2.625 V, 70 C). The integrator and the gain
-cell are simulated from their extracted layout and the other blocks from
-the schematic; the column View says "extracted core". In that run the
-model bench stopped on an integrator lag shorter than its time step; the
-model now drops such a lag, and the two model rows are from `signoff sim
-signoff/biquad.toml model` at tt and slow_cold on the final tree and from
-the clean-clone run of section 5 at fast_hot. The model is
-described in `doc/model.rst`. The counter_flow rows place and route the
-counter with OpenROAD-flow-scripts at its own slow and fast corners
-(`doc/counter_flow.rst`). `signoff run signoff/core.toml` signs the drawn
-cells alone.
+The table below comes from the clean-clone run of `bash .ci/run` on commit
+0f9bb86 (section 5), whose `signoff run signoff/biquad.toml` took the worst
+figure over the corners tt, slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff,
+2.625 V, 70 C). The integrator and the gain cell are simulated from their
+extracted layout and the other blocks from the schematic; the column View
+says "extracted core". The model is described in `doc/model.rst`. The
+counter_flow rows place and route the counter with OpenROAD-flow-scripts at
+its own slow and fast corners (`doc/counter_flow.rst`). `signoff run
+signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | -1 to 1 | -0.187 | dB | tt | function | extracted core | met |
-| function | -1 to 1 | -0.591 | dB | slow_cold | function | extracted core | met |
-| bp_center_untrimmed | 80 to 120 | 90.58 to 107.20 | kHz | slow_cold, fast_hot | ac | extracted core | met |
-| bp_center_trimmed | 97 to 103 | 99.25 to 99.98 | kHz | fast_hot, tt | trim | extracted core | met |
-| tuning_linearity | 0.9 to 1.1 | 0.9299 | | fast_hot | tuning | extracted core | met |
-| lp_q | 0.6364 to 0.7778 | 0.7029 to 0.7215 | | slow_cold, fast_hot | ac | extracted core | met |
-| lp_q_mismatch | 0.6364 to 0.7778 | 0.658 to 0.756 | | tt, 30 seeds | ac | extracted core | met |
-| lp_thd | at most 1 | 0.406 | % | slow_cold | thd | extracted core | met |
+| function_typical | -1 to 1 | -0.496 | dB | tt | function | extracted core | met |
+| function | -1 to 1 | -0.891 | dB | slow_cold | function | extracted core | met |
+| bp_center_untrimmed | 80 to 120 | 90.35 to 106.87 | kHz | slow_cold, fast_hot | ac | extracted core | met |
+| bp_center_trimmed | 97 to 103 | 98.95 to 99.73 | kHz | fast_hot, slow_cold | trim | extracted core | met |
+| tuning_linearity | 0.9 to 1.1 | 0.9289 | | fast_hot | tuning | extracted core | met |
+| lp_q | 0.6364 to 0.7778 | 0.7101 to 0.7300 | | slow_cold, fast_hot | ac | extracted core | met |
+| lp_q_mismatch | 0.6364 to 0.7778 | 0.665 to 0.764 | | tt, 30 seeds | ac | extracted core | met |
+| lp_thd | at most 1 | 0.407 | % | slow_cold | thd | extracted core | met |
 | npn_vce | at most 1.5 | 1.335 | V | slow_cold | vce | extracted core | met |
-| osc_start | at most 20 | 1.20 | periods | slow_cold | testmode | extracted core | met |
-| count_vs_ac | 0.97 to 1.03 | 0.9803 to 0.9833 | | slow_cold | testmode | extracted core | met |
+| osc_start | at most 20 | 1.21 | periods | slow_cold | testmode | extracted core | met |
+| count_vs_ac | 0.97 to 1.03 | 0.9762 to 0.9798 | | slow_cold, fast_hot | testmode | extracted core | met |
 | power | at most 18 | 13.19 | uW | tt | power | extracted core | met |
-| loop_stability | at least 45 | 57.71 | deg | slow_cold | stability | extracted core | met |
-| startup | at most 100 | 46.8 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | 0.9871 to 0.9888 | | fast_hot, slow_cold | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 34.30 to 35.03 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
+| loop_stability | at least 45 | 58.63 | deg | slow_cold | stability | extracted core | met |
+| startup | at most 100 | 47.1 | us | slow_cold | startup | extracted core | met |
+| model_agreement | 0.98 to 1.02 | 0.9831 to 0.9849 | | fast_hot, slow_cold | model | model against extracted core | met |
+| bp_dynamic_range | at least 50 | 34.22 to 35.01 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
@@ -78,24 +74,28 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| stopband_excess | at most 3 | 7.21 to 7.60 (lowpass; bandpass 2.41) | dB | slow_cold | ac | extracted core | missed |
-| hp_peaking | at most 0.5 | 0.605 to 0.635 | dB | slow_cold | ac | extracted core | missed |
-| twotone_product | at most -40 | -34.4 to -32.7 | dB | slow_cold | twotone | extracted core | missed |
-| osc_start_mismatch | at most 20 | 20 of 30 seeds do not start, one run failed | periods | tt | testmode | extracted core | missed |
-| count_vs_ac_mismatch | 0.97 to 1.03 | 7 of 30 seeds inside | | tt | testmode | extracted core | missed |
+| stopband_excess | at most 3 | 6.28 to 6.83 (lowpass; bandpass 2.08 at tt) | dB | slow_cold | ac | extracted core | missed |
+| hp_peaking | at most 0.5 | 0.254 to 0.341 | dB | slow_cold | ac | extracted core | met |
+| twotone_product | at most -40 | -36.0 to -34.0 | dB | slow_cold | twotone | extracted core | missed |
+| osc_start_mismatch | at most 20 | 17 of 30 seeds do not start | periods | tt | testmode | extracted core | missed |
+| count_vs_ac_mismatch | 0.97 to 1.03 | 9 of 30 seeds inside | | tt | testmode | extracted core | missed |
 | comparator_offset | -0.01 to 0.01 | -0.0081 to 0.0076 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
 | comparator_hysteresis | at most 0.02 | 0.0048 | IB | slow_cold | comparator | schematic | met |
 | comparator_delay | at most 0.2 | 0.189 | us | slow_cold | comparator | schematic | met |
 
+The highpass peaking is met since the integrator's base line b was redrawn
+with 105 fF of wiring in place of 154 fF (`doc/notes/25-base-line-wiring.rst`).
 The lowpass pin still stands above the second-order response of its own
 f0 and Q near 10 f0, because its path crosses both mirror lines, and the
-two-tone product is set by the pole of the base line b1 and the extracted
-wiring on it (`doc/notes/23-base-lines.rst`). A faster b1 reached -46 dB
+two-tone product is set by the pole of the base line b1 and the wiring
+left on it (`doc/notes/23-base-lines.rst`). A faster b1 reached -46 dB
 on the schematic but took the lead that the test mode and the counted
-centre need (`doc/notes/24-test-mode-after-base-lines.rst`). Both
-test-mode mismatch rows miss because the random loss of the two
-integrators is as large as the test-mode damping, which now sits near
--0.04 at tt (`doc/notes/18-test-damping-spread.rst`,
+centre need (`doc/notes/24-test-mode-after-base-lines.rst`). With the
+highpass peaking gone, the highpass pin at 1 MHz leaves the function row
+0.11 dB inside its limit at slow_cold. Both test-mode mismatch rows miss
+because the random loss of the two integrators is as large as the
+test-mode damping, which sits near -0.05 at tt
+(`doc/notes/18-test-damping-spread.rst`,
 `doc/notes/20-count-against-ac-over-mismatch.rst`). The dynamic range
 stays below its stretch row, because the noise of a class-A log-domain
 filter falls only with its capacitance (`doc/notes/21-dynamic-range.rst`).
@@ -155,17 +155,13 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone of commit 433c9ca with an empty HOME took
-40.4 minutes of wall time on 8 cores, past the 30-minute aim. pytest took
-44 s (227 passed), `signoff/core.toml` ended SIGNOFF PASS with both faults
-caught, and the spec stage of `signoff/biquad.toml` took 35 minutes. That
-run ended SIGNOFF FAIL on one row: the model bench at tt found no operating
-point for the test-mode loop opened at lpx with the 100 TOhm shunt that
-the model then used throughout. Every other locked row was met at every
-corner, the open rows were all on the pending list, and the two planted
-faults of the biquad configuration were caught. The loop opened at c2 now
-runs with the 100 TOhm shunt first and every other open-loop deck with the
-1 TOhm of the sign-off options, each retried with the other
-(`doc/model.rst`). The clean-clone run read 0.98791 at slow_cold and
-0.98707 at fast_hot. The spec stage took 23 minutes in the previous
-landing; the two-tone bench adds about 1.5 minutes a corner.
+`bash .ci/run` in a fresh clone of commit 0f9bb86 with an empty HOME took
+28.1 minutes of wall time on 8 cores and ended with exit code 0. pytest
+took 46 s (227 passed), `signoff/core.toml` ended SIGNOFF PASS with both
+faults caught, and `signoff/biquad.toml` ended SIGNOFF OPEN: the spec stage
+took 24.6 minutes, every locked row was met at every corner, the four rows
+that miss are on the pending list, and the faults stage caught both planted
+faults in 140 s. The spec stage had taken 35 minutes before the test-mode
+and trim transients started with the comparator already enabled and
+stopped at 128 us (`ennead/testmode.py`), and before the long transients
+(test mode, trim, function, startup, thd and twotone) used the KLU solver.
