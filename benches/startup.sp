@@ -9,12 +9,12 @@ isig     0 iin dc 0
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
-* supply ramps of 10 us (the row), 0.1 us and 200 us, each followed by at
-* least 300 us of settling
 * KLU factors the extracted core's matrix in a third of the time of the
 * default solver, with the same time steps
 .option klu
 
+* supply ramps of 10 us (the row), 0.1 us and 200 us, each followed by at
+* least 300 us of settling
 .control
 set num_threads=1
 set wr_singlescale

@@ -11,11 +11,11 @@ bsig     0 iin i = 0.25*ibset*(temper+273.15)/300.15*(sin(2*pi*800k*time) + sin(
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
-* 30 us to settle, then five periods of the 100 kHz difference, 20 ns steps
 * KLU factors the extracted core's matrix in a third of the time of the
 * default solver, with the same time steps
 .option klu
 
+* 30 us to settle, then five periods of the 100 kHz difference, 20 ns steps
 .control
 set num_threads=1
 save i(vldbp) @bsig[i]
