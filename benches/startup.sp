@@ -13,12 +13,19 @@ vcompsrc ncomp 0 0
 * default solver, with the same time steps
 .option klu
 
-* supply ramps of 10 us (the row), 0.1 us and 200 us, each followed by at
-* least 300 us of settling
+* quiescent outputs with the supplies at their final value, then supply
+* ramps of 10 us (the row), 0.1 us and 200 us, each followed by at least
+* 300 us of settling
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alterparam vfrom = 1
+reset
+op
+wrdata startup_op i(vldlp) i(vldbp) i(vldhp)
+destroy all
+alterparam vfrom = 0
 foreach ramp 10u 0.1u 200u
   alterparam tramp = $ramp
   reset

@@ -7,12 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.spice import mismatch_sample
-from ennead.testmode import CLOCK, EDGES, ac_center, oscillate, report, settings
+from ennead.testmode import CLOCK, EDGES, normal_mode, oscillate, report, settings
 
 params = settings()
+vdd = float(os.environ["SIGNOFF_VDD"])
 vddd = float(os.environ["SIGNOFF_VDDD"])
-center = ac_center(params)
+center, offset = normal_mode(params, vdd)
 print(f"ac_center_khz = {center / 1e3:.4f}")
+print(f"decision_offset_ib = {offset:.5f}")
 
 # The slow edge is run at each corner but not in every mismatch sample.
 edges = EDGES[:1] if mismatch_sample() else EDGES

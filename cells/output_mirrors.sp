@@ -75,9 +75,12 @@ xidel  test_b  test_d vdd vss inverter
 xicomp comp_en comp_b vdd vss inverter
 xicdel comp_b  comp_d vdd vss inverter
 
-* ---- integrator 1: feedback, transfer, pins, test --------------------------
+* ---- integrator 1: feedback, transfer, pins, test, comparator feed ---------
 * The bandpass pin is a PMOS copy of the m1a line. An npn copy on c1 would
 * add 2.8 IB of base current to the capacitor line and slow b1.
+* The comparator takes the bandpass state. Integrator 2 is lossless, so the
+* DC of m1a barely moves when test swaps the damping copy for the test
+* branch, while the lowpass line takes up that step.
 xn1a m1a vcn o1 vss ncasc
 xm1a m1a m1a vcp vdd pbranch
 xf1a x1  m1a vcp vdd pbranch_fb
@@ -85,14 +88,14 @@ xt1a x2  m1a vcp vdd pbranch
 xh1a ihp m1a vcp vdd pbranch
 xb1a ibp m1a vcp vdd pbranch_bp
 xs1a tnet m1a vcp vdd pbranch15
+xc1a cfp  m1a vcp vdd pbranch
 cw1a m1a vss 40f
 
-* ---- integrator 2: lossless feedback, lowpass pin, comparator feed ---------
+* ---- integrator 2: lossless feedback, lowpass pin ---------------------------
 xn2  m2  vcn o2 vss ncasc
 xm2  m2  m2  vcp vdd pbranch
 xf2  x2  m2  vcp vdd pbranch
 xl2  ilp m2  vcp vdd pbranch
-xc2  cfp m2  vcp vdd pbranch
 cw2  m2 vss 30f
 
 * ---- copies into x1 ---------------------------------------------------------

@@ -90,8 +90,11 @@ def _is_number(token):
     return bool(NUMBER.fullmatch(token) or NOT_FINITE.fullmatch(token))
 
 
-def read_wrdata(path):
-    """Read a file written by wrdata with wr_singlescale and wr_vecnames set."""
+def read_wrdata(path, least_rows=2):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    An operating point is one row, so its reader sets least_rows to 1.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -136,8 +139,8 @@ def read_wrdata(path):
         keep = np.append(values[1:, 0] != values[:-1, 0], True)
         values = values[keep]
         line_numbers = line_numbers[keep]
-    if len(values) < 2:
-        raise MeasureError(f"{path}: {len(values)} data rows, at least 2 are needed")
+    if len(values) < least_rows:
+        raise MeasureError(f"{path}: {len(values)} data rows, at least {least_rows} are needed")
     falling = np.nonzero(np.diff(values[:, 0]) <= 0)[0]
     if len(falling):
         raise MeasureError(
@@ -343,34 +346,6 @@ def lowpass_q_at_center(freq, lowpass, center):
 
     k = max(int(np.searchsorted(freq, center)), 1)
     return float(abs(_lowpass_at(freq, lowpass, center, k)) / abs(lowpass[0]))
-
-
-def integrator_losses(freq, bandpass, open_loop, damping):
-    """Loss of integrator 1 and 2 from two bandpass measurements, as (e1, e2).
-
-    bandpass is the filter's response, whose first point lies far below the
-    centre, where it equals damping e2 / (1 + e2 (damping + e1)). open_loop is the bandpass gain near
-    DC with the lowpass state held still, damping / (damping + e1). Both are
-    relative to a unit input current. e2 takes its sign from the response at
-    the centre, which a lossless loop turns to a real gain of about one.
-    """
-    freq, bandpass = _frequency_sweep(freq, bandpass, "bandpass")
-    damping = _positive(damping, "damping")
-    try:
-        open_loop = complex(open_loop)
-    except (TypeError, ValueError):
-        raise MeasureError(f"open loop: {open_loop!r} is not a number") from None
-    if not math.isfinite(abs(open_loop)) or open_loop == 0:
-        raise MeasureError("open loop: no finite, nonzero gain")
-    center = bandpass_center(freq, bandpass)
-    if freq[0] > center / 1000:
-        raise MeasureError("bandpass: the sweep starts less than three decades below the centre")
-    at_center = value_at(freq, bandpass, center)
-    direction = at_center / abs(at_center)
-    e1 = damping / abs(open_loop) - damping
-    floor = (bandpass[0] / direction).real
-    e2 = floor / (damping - floor * (damping + e1))
-    return float(e1), float(e2)
 
 
 def gain_db(ratio):

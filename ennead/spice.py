@@ -86,3 +86,30 @@ def project_text(*names):
 def include_files(*names):
     """.include lines for project files, by path from the project root."""
     return "\n".join(f".include {ROOT / name}" for name in names)
+
+
+def sensed_top(senses=(), ties=()):
+    """cells/biquad.sp with 0 V sense sources on nets of its instances.
+
+    Each (instance, net) of senses moves that instance's pin to net_sense and
+    puts vsense_net from net to it, so i(v.xdut.vsense_net) is the current
+    into the pin. Each (instance, net, other) of ties moves the pin to other.
+    """
+    lines = (ROOT / "cells/biquad.sp").read_text().splitlines()
+
+    def rewire(instance, net, new):
+        for index, line in enumerate(lines):
+            if line.split()[:1] == [instance]:
+                tokens = line.split()
+                if net not in tokens[1:]:
+                    raise SimulationError(f"cells/biquad.sp: {instance} has no pin on {net}")
+                lines[index] = " ".join(new if token == net else token for token in tokens)
+                return index
+        raise SimulationError(f"cells/biquad.sp has no instance {instance}")
+
+    for instance, net, other in ties:
+        rewire(instance, net, other)
+    for instance, net in senses:
+        index = rewire(instance, net, f"{net}_sense")
+        lines.insert(index, f"vsense_{net} {net} {net}_sense 0")
+    return "\n".join(lines)

@@ -4,14 +4,15 @@
 
 import math
 import os
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from ennead.measure import (MeasureError, bandpass_center, decode_word_timed,
                             peak_per_interval, read_wrdata, rising_edges)
-from ennead.spice import (SimulationError, include_files, project_text, run_deck,
-                          run_folder)
+from ennead.spice import (SimulationError, include_files, project_text, run_deck, run_folder,
+                          sensed_top)
 
 # ---- tester sequence, in seconds ---------------------------------------------
 # All three steps fall within one period. The counter is started after the
@@ -70,18 +71,53 @@ def bias_scale():
     return f".param ibscale={float(scale):.6g}" if scale else ""
 
 
+def normal_mode(params, vdd=None, name="ac", extra="", code=16):
+    """Bandpass centre in normal mode in Hz, and the decision offset in IB.
+
+    With vdd given, two operating points come first with the comparator
+    enabled, one with test low and one with test high. The offset is the
+    move of the comparator feed between them, which the null taken with test
+    low cannot remove. Otherwise the offset is None.
+    """
+    trim = 0.76 + 0.015 * code
+
+    # The comparator's own test pin is tied low, so its null keeps running and
+    # holds its input at the same level in both modes.
+    decision = [] if vdd is None else [
+        f"alter vcompsrc dc = {vdd}",
+        "op", 'echo "feed_normal = $&i(v.xdut.vsense_cmp)"', 'echo "ib = $&v(ibref)"',
+        f"alter vtestsrc dc = {vdd}",
+        "op", 'echo "feed_test = $&i(v.xdut.vsense_cmp)"',
+        "alter vtestsrc dc = 0", "alter vcompsrc dc = 0", "destroy all"]
+    body = "\n".join([
+        ".option klu", SOLVER, params, extra, project_text("benches/fixture.inc"),
+        bias_scale(), sensed_top([("xcomp", "cmp")], [("xcomp", "test", "vss")]),
+        "isig     0 iin dc 0 ac 1",
+        "vtestsrc ntest 0 dc 0",
+        "vcompsrc ncomp 0 dc 0",
+        f"bibref   ibref 0 v = {{ibset*ibscale*{trim}}}*(temper+273.15)/300.15",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        *decision, "ac dec 200 10k 1meg", f"wrdata {name}.txt i(vldbp)", ".endc"])
+
+    # KLU halves the run, but the operating point of some mismatch seeds is
+    # found only by the default solver
+    try:
+        log = run_deck(name, body)
+    except SimulationError:
+        log = run_deck(name, body.replace(".option klu\n", "", 1))
+    table = read_wrdata(run_folder() / f"{name}.txt")
+    center = bandpass_center(table.scale, table.complex("i(vldbp)"))
+    if vdd is None:
+        return center, None
+    values = dict(re.findall(r"^(feed_normal|feed_test|ib) = (\S+)$", log, re.M))
+    if len(values) != 3:
+        raise SimulationError(f"{name}: the comparator feed was not printed")
+    return center, (float(values["feed_test"]) - float(values["feed_normal"])) / float(values["ib"])
+
+
 def ac_center(params, name="ac", extra=""):
     """Bandpass centre in normal mode, in Hz."""
-    body = "\n".join([
-        circuit(params, extra),
-        "isig     0 iin dc 0 ac 1",
-        "vtestsrc ntest 0 0",
-        "vcompsrc ncomp 0 0",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "op", "ac dec 200 10k 1meg", f"wrdata {name}.txt i(vldbp)", ".endc"])
-    run_deck(name, body)
-    table = read_wrdata(run_folder() / f"{name}.txt")
-    return bandpass_center(table.scale, table.complex("i(vldbp)"))
+    return normal_mode(params, name=name, extra=extra)[0]
 
 
 def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):

@@ -9,13 +9,13 @@ import numpy as np
 import pytest
 
 from ennead.measure import (
-    integrator_losses, lowpass_q_at_center, value_at,
     MeasureError,
     bandpass_center,
     decode_word,
     decode_word_timed,
     gain_db,
     lowpass_q,
+    lowpass_q_at_center,
     peak_per_interval,
     periods,
     read_wrdata,
@@ -23,6 +23,7 @@ from ennead.measure import (
     stopband,
     thd_percent,
     tone_amplitude,
+    value_at,
     worst_from_nominal,
 )
 
@@ -93,39 +94,10 @@ def test_bandpass_not_finite():
 
 
 # ----------------------------------------------------------------------------
-# Two lossy integrators in a loop
+# Centre and Q over a wide sweep
 # ----------------------------------------------------------------------------
 
 LOW_SWEEP = 10 ** np.arange(0.0, 7.0 + 1e-9, 0.02)
-
-
-def lossy_loop(freq, f0, damping, loss1, loss2, sign=-1):
-    """Bandpass and lowpass pins and the open-loop bandpass gain at DC."""
-    tau_s = 2j * np.pi * freq / (2 * np.pi * f0)
-    denominator = (tau_s + damping + loss1) * (tau_s + loss2) + 1
-    state = (tau_s + loss2) / denominator
-    return sign * damping * state, 1 / denominator, sign * damping / (damping + loss1)
-
-
-@pytest.mark.parametrize("loss1, loss2", [(0.02, -0.004), (-0.004, 0.02), (0.0, 0.0)])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_integrator_losses(loss1, loss2, sign):
-    bandpass, _, open_loop = lossy_loop(LOW_SWEEP, 100e3, 1.406, loss1, loss2, sign)
-    measured = integrator_losses(LOW_SWEEP, bandpass, open_loop, 1.406)
-    assert measured == pytest.approx((loss1, loss2), abs=2e-4)
-
-
-def test_integrator_losses_needs_low_start():
-    bandpass, _, open_loop = lossy_loop(SWEEP, 100e3, 1.406, 0.01, 0.01)
-    with pytest.raises(MeasureError, match="three decades"):
-        integrator_losses(SWEEP, bandpass, open_loop, 1.406)
-
-
-@pytest.mark.parametrize("open_loop", [float("nan"), 0, "x"])
-def test_integrator_losses_bad_open_loop(open_loop):
-    bandpass, _, _ = lossy_loop(LOW_SWEEP, 100e3, 1.406, 0.01, 0.01)
-    with pytest.raises(MeasureError):
-        integrator_losses(LOW_SWEEP, bandpass, open_loop, 1.406)
 
 
 @pytest.mark.parametrize("f0, q", BIQUADS)
