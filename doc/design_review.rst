@@ -106,9 +106,9 @@ it. The runs are the sign-off benches of ``signoff/biquad.toml``.
    * - 1
      - A tester that raises test before starting the counter counts a limited
        oscillation.
-     - The testmode and trim benches raise test at 8 us with the comparator
-       enabled from the operating point, kick at 9 us and start the counter
-       at 11 us, so all three steps fall inside one period.
+     - The testmode and trim benches raise test at 4 us with the comparator
+       enabled from the operating point, kick at 5 us and start the counter
+       at 7 us, so all three steps fall inside one period.
      - Fixed in the benches.
    * - 2
      - Random integrator loss is comparable to the test-mode damping.

@@ -19,11 +19,11 @@ from ennead.spice import (SimulationError, include_files, project_text, run_deck
 # kick, because raising test itself steps the loop and the comparator, and
 # that edge must not open the count. The counter needs the first edge after
 # START and eight periods more, and STOP leaves room for periods 25 % long.
-TEST_RISE = 8e-6
-KICK = 9e-6
+TEST_RISE = 4e-6
+KICK = 5e-6
 KICK_WIDTH = 1e-6
-START = 11e-6
-STOP = 128e-6
+START = 7e-6
+STOP = 124e-6
 
 CLOCK = 10e6
 # the tester's own test edge and the slowest edge the datasheet allows, with
@@ -139,6 +139,7 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
         f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save v(comp_out) vldbp#branch",
         f"tran 20n {STOP} 0 50n",
         f"wrdata {name}.txt v(comp_out) i(vldbp)", ".endc"])
 
@@ -154,7 +155,7 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
 
     edges = rising_edges(time, run["v(comp_out)"], vddd / 2)
     edges = edges[edges > START]
-    quiet = (time > TEST_RISE - 5e-6) & (time < TEST_RISE)
+    quiet = (time > TEST_RISE - 3e-6) & (time < TEST_RISE)
     signal = run["i(vldbp)"] - np.mean(run["i(vldbp)"][quiet])
     peaks = list(peak_per_interval(time, signal, edges[:10])) if len(edges) >= 2 else []
     growth = (peaks[7] / peaks[0]) ** (1 / 7) if len(peaks) >= 8 else 0.0
