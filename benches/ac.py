@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.measure import (bandpass_center, gain_db, lowpass_q, lowpass_q_at_center,
                             read_wrdata, stopband, value_at)
-from ennead.spice import SimulationError, project_text, run_deck, run_folder, sensed_top
+from ennead.spice import project_text, run_deck, run_folder, sensed_top
 from ennead.testmode import bias_scale, settings
 
 PINS = {"lp": ("i(vldlp)", "lowpass"),
@@ -24,7 +24,7 @@ SENSES = [("xmir", "o1"), ("xmir", "o2"), ("xmir", "d")]
 # current into x2 gives o2 = ix2/loss2. The holds have no value during the
 # filter sweep.
 body = "\n".join([
-    ".option klu", settings(), project_text("benches/fixture.inc"), bias_scale(), sensed_top(SENSES),
+    settings(), project_text("benches/fixture.inc"), bias_scale(), sensed_top(SENSES),
     "isig     0 iin dc 0 ac 1",
     "ix2      0 xdut.x2 dc 0 ac 0",
     "vtestsrc ntest 0 0",
@@ -47,12 +47,7 @@ body = "\n".join([
     "wrdata ac_hold1.txt i(v.xdut.vsense_o2)",
     ".endc"])
 
-# KLU halves the run, but the operating point of some mismatch seeds is found
-# only by the default solver
-try:
-    run_deck("ac", body)
-except SimulationError:
-    run_deck("ac", body.replace(".option klu\n", "", 1))
+run_deck("ac", body)
 
 folder = run_folder()
 table = read_wrdata(folder / "ac.txt")

@@ -16,10 +16,6 @@ vcompsrc ncomp 0 0
 chold1 xdut.c1 0 1e-30
 chold2 xdut.c2 0 1e-30
 
-* KLU factors the extracted core's matrix in a third of the time of the
-* default solver, with the same results
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,10 +8,6 @@ isig     0 iin dc 0 ac 1
 vtestsrc ntest 0 0
 vcompsrc ncomp 0 0
 
-* KLU factors the extracted core's matrix in a third of the time of the
-* default solver, with the same results
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

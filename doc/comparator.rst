@@ -106,7 +106,7 @@ less a sink of 30 hv NMOS units of w=2u l=8u, switched in with ``en``. The
 PTAT bias is a current source into an NMOS line of the same units. ``en``
 rises at 2 us, ``test`` at 20 us with a 1 us edge. The offset and hysteresis
 come from a triangle of +-0.02 IB at 0.0016 IB/us in hold, referred to the
-signal of the lowpass state, and the delays from 0.1 IB and 0.7 IB rings at
+signal of the bandpass state, and the delays from 0.1 IB and 0.7 IB rings at
 100 kHz, measured from the crossing of the pin current to ``out`` at vddd/2.
 
 The table lists the figures of ``signoff sim signoff/biquad.toml comparator``

@@ -158,9 +158,9 @@ The damping is a copy of Q4 in integrator 1 with 90 units against 64
 (k = 1.406), sunk from x1 through a cascode, so no mirror sits in the
 damping path. The highpass copy of Q1 sits on its own base line, driven
 from x1 by a follower of 64 units at the density of Q2. The bandpass pin,
-the transfer into integrator 2 and the highpass balance are copies on the
-feedback mirror line of integrator 1, and the lowpass pin and the
-comparator feed are copies on the line of integrator 2. All in-loop MOS
+the transfer into integrator 2, the highpass balance and the comparator
+feed are copies on the feedback mirror line of integrator 1, and the
+lowpass pin is a copy on the line of integrator 2. All in-loop MOS
 devices run in weak or moderate inversion up to the 1 MHz setting.
 
 The loop lags about 5 degrees at f0 in its mirror lines and x nodes. The

@@ -21,7 +21,7 @@ The damping d(y1) is K_D y1 through the lag TAU_D, and in test mode the
 test branch K_T y1 through TAU_T takes its place. The lowpass feedback f(y2)
 is K_F y2 through TAU_F. The pins are ibp = G_BP y1, ilp = G_LP y2 and
 ihp = G_HP times the x1 sum, each through its own lag. ``comp`` is high
-while y2 is positive, which is the comparator's decision on the lowpass
+while y1 is positive, which is the comparator's decision on the bandpass
 line after its null.
 
 Every current in Q1 and Q4 is 2 IB plus its signal, and none can fall below

@@ -54,10 +54,17 @@ def settings(ibset=162e-9, code=16, vload=1.2):
 # or another until the truncation error tolerance was tightened.
 SOLVER = ".option trtol=1"
 
+# KLU factors the extracted core in a third of the time, and a truncation
+# error tolerance of 7 takes a quarter fewer steps than 1 with the same count
+# and growth at tt. Either can stall a run (a singular matrix in some
+# mismatch seeds, "timestep too small" on the slow test edge at slow_cold), so
+# a failed run is repeated with the tight tolerance and then without KLU.
+ATTEMPTS = [".option klu trtol=7", ".option klu trtol=1", SOLVER]
 
-def circuit(params, extra=""):
+
+def circuit(params, extra="", solver=SOLVER):
     """The whole filter in its fixture, with solver options and bias scale."""
-    return "\n".join([SOLVER, params, extra, project_text("benches/fixture.inc"),
+    return "\n".join([solver, params, extra, project_text("benches/fixture.inc"),
                       bias_scale(), include_files("cells/biquad.sp")])
 
 
@@ -90,7 +97,7 @@ def normal_mode(params, vdd=None, name="ac", extra="", code=16):
         "op", 'echo "feed_test = $&i(v.xdut.vsense_cmp)"',
         "alter vtestsrc dc = 0", "alter vcompsrc dc = 0", "destroy all"]
     body = "\n".join([
-        ".option klu", SOLVER, params, extra, project_text("benches/fixture.inc"),
+        SOLVER, params, extra, project_text("benches/fixture.inc"),
         bias_scale(), sensed_top([("xcomp", "cmp")], [("xcomp", "test", "vss")]),
         "isig     0 iin dc 0 ac 1",
         "vtestsrc ntest 0 dc 0",
@@ -99,12 +106,7 @@ def normal_mode(params, vdd=None, name="ac", extra="", code=16):
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         *decision, "ac dec 200 10k 1meg", f"wrdata {name}.txt i(vldbp)", ".endc"])
 
-    # KLU halves the run, but the operating point of some mismatch seeds is
-    # found only by the default solver
-    try:
-        log = run_deck(name, body)
-    except SimulationError:
-        log = run_deck(name, body.replace(".option klu\n", "", 1))
+    log = run_deck(name, body)
     table = read_wrdata(run_folder() / f"{name}.txt")
     center = bandpass_center(table.scale, table.complex("i(vldbp)"))
     if vdd is None:
@@ -133,7 +135,6 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
     counter in a second run. The counter drives nothing in the filter.
     """
     stimulus = "\n".join([
-        circuit(params, extra),
         "vcompsrc ncomp 0 {vdd}",
         f"vtestsrc ntest 0 pwl(0 0 {TEST_RISE} 0 {TEST_RISE + edge} {{vdd}})",
         f"isig 0 iin pwl(0 0 {KICK} 0 {KICK + 20e-9} {{0.1*ibset}} "
@@ -143,13 +144,13 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
         f"tran 20n {STOP} 0 50n",
         f"wrdata {name}.txt v(comp_out) i(vldbp)", ".endc"])
 
-    # KLU factors the extracted core in a third of the time with the same
-    # steps, but lost the operating point of one mismatch seed that the
-    # default solver finds, so a failed run is repeated without it.
-    try:
-        run_deck(name, ".option klu\n" + stimulus)
-    except SimulationError:
-        run_deck(name, stimulus)
+    for attempt, solver in enumerate(ATTEMPTS, 1):
+        try:
+            run_deck(name, circuit(params, extra, solver) + "\n" + stimulus)
+            break
+        except SimulationError:
+            if attempt == len(ATTEMPTS):
+                raise
     run = read_wrdata(run_folder() / f"{name}.txt")
     time = run.scale
 

@@ -183,7 +183,7 @@ module biquad_model #(
     ibp  = path(G_BP * y1, state[ZBP], TAU_BP);
     ilp  = path(G_LP * y2, state[ZLP], TAU_LP);
     ihp  = path(G_HP * sum1, state[ZHP], TAU_HP);
-    comp = y2 > 0.0;
+    comp = y1 > 0.0;
   end
 
 endmodule
