@@ -24,4 +24,21 @@ foreach setting 1.62n 16.2n 32.4n 81n 162n 324n 810n 1.62u
   wrdata tuning_$setting i(vldbp) i(vldlp) i(vldhp)
   destroy all
 end
+
+* trim step at the 1 MHz setting, codes 16 and 31 on a fine grid
+alterparam ibset = 1.62u
+reset
+op
+ac dec 400 300k 3meg
+wrdata tuning_fine_code16 i(vldbp)
+destroy all
+alterparam bit3 = 1
+alterparam bit2 = 1
+alterparam bit1 = 1
+alterparam bit0 = 1
+reset
+op
+ac dec 400 300k 3meg
+wrdata tuning_fine_code31 i(vldbp)
+destroy all
 .endc

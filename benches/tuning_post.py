@@ -36,6 +36,15 @@ decades = [ratio for current, ratio in ratios.items() if current >= 16.2e-9]
 print(f"worst_ratio = {worst_from_nominal(decades, 1.0):.5f}")
 print(f"ratio_1khz = {ratios[1.62e-9]:.5f}")
 
+# trim factor of code 31 over code 16, (152 + 93)/(152 + 48)
+fine = {code: read_wrdata(folder / f"tuning_fine_code{code}") for code in (16, 31)}
+fine_centers = {code: bandpass_center(table.scale, table.complex("i(vldbp)"))
+                for code, table in fine.items()}
+print(f"center_khz_1620na_code16_fine = {fine_centers[16] / 1e3:.4f}")
+print(f"center_khz_1620na_code31_fine = {fine_centers[31] / 1e3:.4f}")
+print(f"center_ratio_code31_1mhz = {fine_centers[31] / fine_centers[16]:.5f}")
+print(f"center_ratio_code31_asked = {(152 + 93) / (152 + 48):.5f}")
+
 # stopband against the second-order response of each setting's centre and Q
 for name in STOPBAND_SETTINGS:
     current = SETTINGS[name]

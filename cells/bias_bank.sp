@@ -70,9 +70,21 @@ xnvbp vbp ntr vss vss sg13_hv_nmos w=2u l=8u m=15 as=0.68p ad=0.68p ps=4.68u pd=
 xpvbp vbp vbp vdd vdd sg13_hv_pmos w=1.5u l=6u m=5 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 cwbp  vbp vss 20f
 
-* cascode gate vcp, a long diode leaves about 0.35 V on every main device
-xnvcp vcp ntr vss vss sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpvcp vcp vcp vdd vdd sg13_hv_pmos w=1u l=30u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Cascode gate vcp from a replica of one cascode (4u/0.5u at 0.2 IB, the
+* density of the 40u/0.5u cascodes at 2 IB) on a triode device. Every main
+* device sits at the source-drain voltage of xpvct, which rises from 0.17 V
+* at the 10 kHz setting to 0.44 V at the 1 MHz setting at slow_cold.
+xnvcp vcp  ntr  vss vss sg13_hv_nmos w=2u l=8u  m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpvcc vcp  vcp  vcpy vdd sg13_hv_pmos w=4u l=0.5u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpvct vcpy vcp  vdd vdd sg13_hv_pmos w=1u l=30u     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The lv diode xpvcl caps that voltage where the source-gate voltage of the
+* main devices is small (fast_hot, and the 1 MHz setting at tt), so the
+* cascodes of the diode branches m1a and m2 keep their share. Its terminals
+* stay within 0.5 V of vdd.
+xpvcl vcpy vcpy vdd vdd sg13_lv_pmos w=2u l=2u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwcp  vcp  vss 50f
+cwcy  vcpy vss 10f
 
 * Cascoded sources in units of IB/5. px1l carries 2 IB for the lowpass copy
 * and 0.2 IB for the quiescent current that the feedback branch of
@@ -115,6 +127,8 @@ cwcr  vcr vss 50f
 
 * ---- cascoded PMOS source ---------------------------------------------------
 .subckt psource out g gc vdd units=1
-xp out1 g  vdd vdd sg13_hv_pmos w=1.5u l=6u m={units} as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc out  gc out1 vdd sg13_hv_pmos w=4u l=1u m={units} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp out1 g  vdd vdd sg13_hv_pmos w=1.5u l=6u   m={units} as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 4u/0.5u at IB/5, the current density of the pbranch cascodes, so vcp
+* leaves this main device the same source-drain voltage as theirs
+xc out  gc out1 vdd sg13_hv_pmos w=4u   l=0.5u m={units} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends psource
