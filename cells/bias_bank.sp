@@ -78,8 +78,8 @@ xnvcp vcp  ntr  vss vss sg13_hv_nmos w=2u l=8u  m=3 as=0.68p ad=0.68p ps=4.68u p
 xpvcc vcp  vcp  vcpy vdd sg13_hv_pmos w=4u l=0.5u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpvct vcpy vcp  vdd vdd sg13_hv_pmos w=1u l=30u     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* The lv diode xpvcl caps that voltage where the source-gate voltage of the
-* main devices is small (fast_hot, and the 1 MHz setting at tt), so the
+* The lv diode xpvcl caps that voltage at the 1 MHz setting and at
+* fast_hot, where the main devices have little source-gate voltage, so the
 * cascodes of the diode branches m1a and m2 keep their share. Its terminals
 * stay within 0.5 V of vdd.
 xpvcl vcpy vcpy vdd vdd sg13_lv_pmos w=2u l=2u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
