@@ -54,12 +54,11 @@ def settings(ibset=162e-9, code=16, vload=1.2):
 # or another until the truncation error tolerance was tightened.
 SOLVER = ".option trtol=1"
 
-# KLU factors the extracted core in a third of the time, and a truncation
-# error tolerance of 7 takes a quarter fewer steps than 1 with the same count
-# and growth at tt. Either can stall a run (a singular matrix in some
-# mismatch seeds, "timestep too small" on the slow test edge at slow_cold), so
-# a failed run is repeated with the tight tolerance and then without KLU.
-ATTEMPTS = [".option klu trtol=7", ".option klu trtol=1", SOLVER]
+# A truncation error tolerance of 7 takes a quarter fewer steps than 1, with
+# the same count and growth at tt, but stalls on the slow test edge at
+# slow_cold, so a failed run is repeated at 1. KLU saves nothing here and
+# loses the operating point with the comparator enabled.
+ATTEMPTS = [".option trtol=7", SOLVER]
 
 
 def circuit(params, extra="", solver=SOLVER):
