@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ennead.netlist import flatten
-from ennead.spice import ROOT, include_files, project_text, run_deck, signoff_files
+from ennead.spice import ROOT, SimulationError, include_files, project_text, run_deck, signoff_files
 from ennead.testmode import settings
 
 TOP = "xdut vdd vddd 0 ibias iin ilp ibp ihp trim4 trim3 trim2 trim1 trim0 test comp_en comp_out biquad"
@@ -38,11 +38,20 @@ def levels(name, ibset, vload, test):
     comparator bench.
     """
     body = "\n".join([
-        settings(ibset, vload=vload), project_text("benches/fixture.inc"),
+        ".option klu", settings(ibset, vload=vload), project_text("benches/fixture.inc"),
         include_files("cells/biquad.sp"), "isig 0 iin dc 0",
         f"vtestsrc ntest 0 {test * vdd}", "vcompsrc ncomp 0 0",
         ".control", "set num_threads=1", "op", "print all", ".endc"])
-    return {node: float(value) for node, value in VALUE.findall(run_deck(name, body))}
+
+    # Each solver loses some of these operating points that the other finds
+    # (the default one at fast_hot, 1.62 uA and 0.8 V, after six minutes of
+    # stepping). KLU finds most of them in seconds, so it goes first and is
+    # given two minutes.
+    try:
+        output = run_deck(name, body, minutes=2)
+    except SimulationError:
+        output = run_deck(name, body.replace(".option klu\n", "", 1))
+    return {node: float(value) for node, value in VALUE.findall(output)}
 
 
 for mode, test in (("normal", 0), ("test", 1)):

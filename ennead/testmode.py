@@ -54,16 +54,9 @@ def settings(ibset=162e-9, code=16, vload=1.2):
 # or another until the truncation error tolerance was tightened.
 SOLVER = ".option trtol=1"
 
-# A truncation error tolerance of 7 takes a quarter fewer steps than 1, with
-# the same count and growth at tt, but stalls on the slow test edge at
-# slow_cold, so a failed run is repeated at 1. KLU saves nothing here and
-# loses the operating point with the comparator enabled.
-ATTEMPTS = [".option trtol=7", SOLVER]
-
-
-def circuit(params, extra="", solver=SOLVER):
+def circuit(params, extra=""):
     """The whole filter in its fixture, with solver options and bias scale."""
-    return "\n".join([solver, params, extra, project_text("benches/fixture.inc"),
+    return "\n".join([SOLVER, params, extra, project_text("benches/fixture.inc"),
                       bias_scale(), include_files("cells/biquad.sp")])
 
 
@@ -140,16 +133,13 @@ def oscillate(params, vddd, name="testmode", extra="", edge=100e-9):
         f"{KICK + KICK_WIDTH} {{0.1*ibset}} {KICK + KICK_WIDTH + 20e-9} 0)",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(comp_out) vldbp#branch",
-        f"tran 20n {STOP} 0 50n",
+        f"tran 20n {STOP} 0 100n",
         f"wrdata {name}.txt v(comp_out) i(vldbp)", ".endc"])
 
-    for attempt, solver in enumerate(ATTEMPTS, 1):
-        try:
-            run_deck(name, circuit(params, extra, solver) + "\n" + stimulus)
-            break
-        except SimulationError:
-            if attempt == len(ATTEMPTS):
-                raise
+    # A step limit of 100 ns reads the eight periods 0.07 % longer than 50 ns
+    # and the growth within 1e-4 (tt, mismatch seed 1), below the counter's
+    # 0.12 % resolution, with a fifth fewer steps.
+    run_deck(name, circuit(params, extra) + "\n" + stimulus)
     run = read_wrdata(run_folder() / f"{name}.txt")
     time = run.scale
 
