@@ -283,27 +283,35 @@ are below.
    * - M5
      - The comparator's decision point moves when test rises.
      - serious
-     - Not repaired here.
-     - Open, on the pending list.
+     - The comparator feed is a copy of the bandpass state on m1a. The
+       testmode bench prints the move of the feed between test low and test
+       high with the comparator enabled (design note 28).
+     - ``testmode``, row decision_offset over 30 seeds: @M5@
    * - M6
      - The PMOS cascode bias has no headroom at the 1 MHz setting.
      - moderate
-     - Not repaired here.
-     - Open, on the pending list.
+     - vcp comes from a replica cascode on a triode device with an lv clamp
+       (design note 26). A headroom bench judges every cascoded in-loop
+       PMOS branch at three settings and trim codes 0, 16 and 31.
+     - ``headroom``: @M6@
    * - M7
      - loss1 against the bandpass pin copy; startup judged against its own
        final state; comparator_lv_edge with one attempt; CI time without
        margin.
      - minor
-     - Not repaired here. loss1 now also carries the deliberate loss of
-       0.08 in integrator 1's feedback branch (design note 24), so it
-       reads near 7.8 %.
-     - Open, on the pending list; CI time in the README.
+     - loss1 is read against the damping copy with the lowpass state held.
+       The startup bench also judges each pin's final DC against its
+       quiescent value (row startup_final_state). comparator_lv_edge has its
+       second and third attempts (design note 27). The test-mode decks raise
+       test at 4 us, stop at 124 us and save two vectors.
+     - @M7@
    * - M8
      - The test-mode mismatch rows.
      - serious
-     - Not repaired here.
-     - Pending (review entry L6).
+     - Run again over the same 30 seeds with the bandpass feed, and every
+       seed that does not start or does not count sorted by cause with both
+       integrator losses (design note 18).
+     - @M8@
 
 5. Review of the changed plan
 =============================

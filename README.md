@@ -23,9 +23,10 @@ only.
  iin --->( x1 sum: HP )---> integrator 1 --c1--+--> feedback mirror m1a --+--> x1 (0.92, loss 0.08)
                  ^   |       (Q1..Q4, 10 pF)    |                          +--> x2 ----> integrator 2 --c2--+
                  |   |                          |                          +--> ibp (90/64)  (Q1..Q4, 10 pF)|
+                 |   |                          |                          +--> comparator feed             |
                  |   +--> follower --> bh --> Q1 copy, less the m1a copy --> ihp                            |
                  |                              +------------------------------------------------------------+
-                 |                                                 feedback mirror m2 --> x2, ilp, comparator
+                 |                                                 feedback mirror m2 --> x2, ilp
                  +------------------ lowpass copy of c2 (npn, cascoded) <-----------------------------------+
 
  ibias (PTAT) ---> bias bank (5-bit trim) ---> every IB of the filter, vcr, cascode gates
