@@ -286,14 +286,14 @@ are below.
      - The comparator feed is a copy of the bandpass state on m1a. The
        testmode bench prints the move of the feed between test low and test
        high with the comparator enabled (design note 28).
-     - ``testmode``, row decision_offset over 30 seeds: @M5@
+     - ``testmode``, row decision_offset over 30 seeds: mean 0.0047 IB, -0.017 to +0.026 IB at three sigma against +-0.01 IB, on the pending list with three attempts (clean-clone run of commit 4680e40).
    * - M6
      - The PMOS cascode bias has no headroom at the 1 MHz setting.
      - moderate
      - vcp comes from a replica cascode on a triode device with an lv clamp
        (design note 26). A headroom bench judges every cascoded in-loop
        PMOS branch at three settings and trim codes 0, 16 and 31.
-     - ``headroom``: @M6@
+     - ``headroom``: every in-loop main device and cascode saturated at every setting, code and corner; headroom_main 0.123 V and headroom_cascode 0.084 V at fast_hot at the 16.2 nA setting against 0.15 V and 0.1 V, on the pending list (clean-clone run of commit 4680e40).
    * - M7
      - loss1 against the bandpass pin copy; startup judged against its own
        final state; comparator_lv_edge with one attempt; CI time without
@@ -304,14 +304,14 @@ are below.
        quiescent value (row startup_final_state). comparator_lv_edge has its
        second and third attempts (design note 27). The test-mode decks raise
        test at 4 us, stop at 124 us and save two vectors.
-     - @M7@
+     - startup_final_state met at every corner; comparator lv span 1.320 V at fast_hot, at its limit and no longer past it (design note 27); CI time in the README.
    * - M8
      - The test-mode mismatch rows.
      - serious
      - Run again over the same 30 seeds with the bandpass feed, and every
        seed that does not start or does not count sorted by cause with both
        integrator losses (design note 18).
-     - @M8@
+     - 20 of 30 seeds grow and 11 of 30 count within 3 %; both rows on the pending list with the causes per seed (design note 18, section 4).
 
 5. Review of the changed plan
 =============================
