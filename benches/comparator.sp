@@ -83,7 +83,7 @@ xln    sink out 0    0    sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16
 .control
 set num_threads=1
 save v(out) v(sig) v(ib_level) v(vddd) i(vsdd) i(vsddd) i(vsin)
-+    v(xdut.outb) v(xdut.vddd_inset) v(xdut.vss_inset) v(xdut.mem) v(xdut.mid)
++    v(xdut.outb) v(xdut.mem) v(xdut.mid)
 * A 10 ns step limit reads the same offset, hysteresis and delay as 5 ns to
 * within 1e-5 IB and 0.1 ns at tt, in about half the run time; the edges
 * themselves are resolved by the truncation error control.
@@ -155,28 +155,17 @@ meas tran on_idd  avg idd  from=116u to=126u
 meas tran on_iddd avg iddd from=116u to=126u
 let supply_ua = (on_idd + on_iddd)*1e6
 
-* The lv inverter sits between vddd and vss (well and substrate), its inset
-* rails, outb and out, so its largest terminal voltage at any instant is the
-* span of those six nodes.
+* The lv inverter sits between vddd, vss, outb and out, so its largest
+* terminal voltage at any instant is the span of those four nodes.
 let lv_a      = v(xdut.outb)
 let lv_b      = v(out)
 let lv_c      = v(vddd)
-let lv_d      = v(xdut.vddd_inset)
-let lv_e      = v(xdut.vss_inset)
 let lv_ab_hi  = (lv_a + lv_b + abs(lv_a - lv_b))/2
-let lv_cd_hi  = (lv_c + lv_d + abs(lv_c - lv_d))/2
-let lv_top    = (lv_ab_hi + lv_cd_hi + abs(lv_ab_hi - lv_cd_hi))/2
+let lv_top    = (lv_ab_hi + lv_c + abs(lv_ab_hi - lv_c))/2
 let lv_ab_lo  = (lv_a + lv_b - abs(lv_a - lv_b))/2
-let lv_abe_lo = (lv_ab_lo + lv_e - abs(lv_ab_lo - lv_e))/2
-let lv_bottom = (lv_abe_lo - abs(lv_abe_lo))/2
+let lv_bottom = (lv_ab_lo - abs(lv_ab_lo))/2
 let lv_stress_v = vecmax(lv_top - lv_bottom)
-
-* Lowest level and highest level over vddd of outb and out
-let outb_min_v  = vecmin(lv_a)
-let outb_over_v = vecmax(lv_a - lv_c)
-let out_min_v   = vecmin(lv_b)
-let out_over_v  = vecmax(lv_b - lv_c)
-print supply_ua lv_stress_v outb_min_v outb_over_v out_min_v out_over_v
+print supply_ua lv_stress_v
 .endc
 
 .end

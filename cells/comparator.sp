@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The unit bias device is an hv MOS of w=1u l=2u, which carries IB/4 from
 * pbias or nbias. Everything on vdd is hv. The lv inverter at out is the only
-* thin-oxide part and sits in the vddd domain.
+* thin-oxide part and sits on vddd.
 
 .subckt comparator in en test bias out vdd vddd vss
 
@@ -159,32 +159,13 @@ xdcp  decide_c decide_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p p
 xdcn  decide_c decide_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xdcp
 
 * ---- output in the vddd domain --------------------------------------------
-* The hv inverter runs from the vddd rails and takes the vdd-level decide_b,
-* so it is the level shifter. decide is held high whenever en is low, and
-* decide_b stays low while vdd is absent, so out is low in both cases.
-xqp   outb decide_b vddd_inset vddd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ narrow, little gate-drain charge, still pulls up at 1.03 V
-xqn   outb decide_b vss_inset vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ minimum, gate at vdd
-xop   out outb vddd_inset vddd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u           $ drives 10 fF plus a gate in a few ns
-xon   out outb vss_inset vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u              $ half of xop for a mid threshold
-xob   outb vss cap_cmim w=1.6u l=1.6u                                                                   $ 4 fF, outb floats while decide_b crosses the gap between the shifter thresholds at ss
-
-* ---- inset rails of the output stage --------------------------------------
-* The shifter and the lv inverter run between vddd_inset and vss_inset, 24 mV
-* to 35 mV inside vddd and vss. Each edge couples a few mV past the rail that a
-* node is leaving (decide_b into outb, outb into out), and the inset keeps
-* every lv terminal between vss and vddd. With en low both currents stop and
-* the rails rest on vddd and vss.
-* The bias devices reach the rails through cascodes with their gates on vddd
-* and vss. Without them the steps of nbias and pbias at the rise of en pulled
-* both rails 0.2 mV past vddd and vss before the inset had built up.
-xrit  vddd vddd_inset vss rhigh w=0.5u l=200u                                                                    $ 590 kOhm, inset of IB/4
-xric  vddd_inset vddd vddd_inset_sink vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ gate on vddd, keeps nbias off the rail
-xris  vddd_inset_sink nbias vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ one unit, IB/4
-xcit  vddd_inset vss cap_cmim w=20u l=20u                                                                        $ 0.6 pF, takes the charge of an edge of out
-xrvs  vss_inset vss vss rhigh w=0.5u l=200u                                                                      $ as xrit
-xrvc  vss_inset vss vss_inset_source vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ gate on vss, keeps pbias off the rail
-xrvp  vss_inset_source pbias vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ one unit, IB/4
-xcvs  vss_inset vss cap_cmim w=20u l=20u                                                                         $ as xcit
+* The hv inverter runs from vddd and takes the vdd-level decide_b, so it is
+* the level shifter. decide is held high whenever en is low, and decide_b
+* stays low while vdd is absent, so out is low in both cases.
+xqp   outb decide_b vddd vddd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ pulls up at 1.08 V, gate fully on at 0
+xqn   outb decide_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ gate at vdd, strong
+xop   out outb vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u       $ drives 10 fF plus a gate in a few ns
+xon   out outb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ half of xop for a mid threshold
 
 * ---- estimated wire loads -------------------------------------------------
 cwin      in       vss 3f
@@ -212,8 +193,6 @@ cwtail    tail     vss 1f
 cwdecide  decide   vss 2f
 cwdecb    decide_b vss 2f
 cwoutb    outb     vss 1f
-cwisink   vddd_inset_sink  vss 0.5f
-cwisrc    vss_inset_source vss 0.5f
 cwenb     enb      vss 2f
 cwpbias   pbias    vss 5f
 cwnbias   nbias    vss 3f
