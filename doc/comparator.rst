@@ -110,44 +110,36 @@ signal of the bandpass state, and the delays from 0.1 IB and 0.7 IB rings at
 100 kHz, measured from the crossing of the pin current to ``out`` at vddd/2.
 
 The table lists the figures of ``signoff sim signoff/biquad.toml comparator``
-at each corner (``--samples 0``, on the inset-rail output stage of
-section 6) and over 30 fixed-seed mismatch samples at tt (``--samples 30``,
-on the output stage before it). All come from the schematic.
+at each corner (``--samples 0``) and over 30 fixed-seed mismatch samples at
+tt (``--samples 30``). All come from the schematic.
 
-==================================  ==========  =========  =========  ========
-Figure (schematic)                  Limit       tt         slow_cold  fast_hot
-==================================  ==========  =========  =========  ========
-offset, nominal (IB)                            -0.0003    -0.0002    -0.0005
+==================================  ==========  =======  =========  ========
+Figure (schematic)                  Limit       tt       slow_cold  fast_hot
+==================================  ==========  =======  =========  ========
+offset, nominal (IB)                            -0.0005  -0.0004    -0.0007
 offset, mean +-3 sigma, 30 (IB)     +-0.01      -0.0083
                                                 to 0.0077
-hysteresis (IB)                     0.02        0.0045     0.0048     0.0043
-delay, 0.1 IB ring (us)             0.2         0.184      0.190      0.177
-delay change, 0.1 to 0.7 IB (us)                0.091      0.093      0.086
-feed DC nulled, nominal (IB)                    -0.023     -0.027     -0.018
-supply, 0.1 IB ring (uA)                        3.33       2.94       3.90
-supply off (nA)                                 0.54       0.48       2.39
-lv terminal span (V)                1.32        1.200      1.080      1.320
-==================================  ==========  =========  =========  ========
+hysteresis (IB)                     0.02        0.0046   0.0049     0.0044
+delay, 0.1 IB ring (us)             0.2         0.175    0.181      0.170
+delay change, 0.1 to 0.7 IB (us)                0.082    0.085      0.079
+feed DC nulled, nominal (IB)                    -0.023   -0.027     -0.018
+supply, 0.1 IB ring (uA)                        3.25     2.87       3.80
+supply off (nA)                                 0.04     0.001      1.9
+lv terminal span (V)                1.32        1.227    1.149      1.325
+==================================  ==========  =======  =========  ========
 
 Over the 30 samples the offsets lie between -0.0043 IB and +0.0056 IB, the
 hysteresis between 0.0036 IB and 0.0067 IB, and the feed DC that the null
 removed between -0.16 IB and +0.08 IB. The slow triangle gave exactly one
 edge at each threshold in every run (``hyst_clean_v`` at least 0.54 V).
 
-6 Output stage and open items
------------------------------
+6 Open items
+------------
 
-The level shifter and the lv inverter run between two inset rails,
-``vddd_inset`` and ``vss_inset``, 24 mV to 35 mV inside vddd and vss. Each
-is a 590 kOhm rhigh resistor from its rail carrying IB/4 from a cascoded
-bias unit, with 0.6 pF to vss. An edge of ``decide_b`` couples a few mV
-into ``outb`` past the rail it is leaving, and the inset keeps every lv
-terminal between vss and vddd. The shifter is narrow (0.5u/0.4u PMOS,
-0.3u/0.45u NMOS) to keep its gate-drain charge small, and 4 fF on ``outb``
-holds it while ``decide_b`` crosses the gap between the shifter's
-thresholds at ss. With ``en`` low both currents stop and the rails rest on
-vddd and vss. The lv terminal span is now 1.320 V at fast_hot, which is
-vddd itself (design note 27).
+The lv terminal span at fast_hot is 1.325 V against 1.32 V. The lv inverter's
+gate ``outb`` dips about 5 mV below vss for under a nanosecond when
+``decide_b`` falls, through the gate-drain capacitance of the hv level
+shifter. The static levels stay within the rails. This is a listed miss.
 
 The delay changes by about 80 ns between the 0.1 IB and 0.7 IB rings, above
 the 50 ns that the test-mode timing budget allows. Half of it is the

@@ -44,5 +44,12 @@ supply (uA)                  3.33        2.94       3.90
 ====================  =====  ==========  =========  ========
 
 The span at fast_hot is vddd itself, so no lv terminal passes either rail.
-The inset costs IB/2 and 1.2 pF of cap_cmim, and it adds 9 ns of delay at
-tt. The fault is closed.
+In the whole sign-off run of commit bec96e0, however, the operating point
+of the ac deck at tt was not found within 30 minutes and one mismatch seed
+of the comparator bench stopped with "timestep too small" at node ptat.
+With ``en`` low the cascoded bias units of the inset rails leave their
+inner nodes without a DC path, which is the likely cause, but it was not
+run down. The third attempt was therefore taken out of the tree again, the
+cell keeps the first output stage, and the fault stays on the pending list.
+A fix should give those nodes a path while ``en`` is low, for example a
+switch to the rail, before the inset rails go back in.
