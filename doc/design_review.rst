@@ -304,7 +304,7 @@ are below.
        quiescent value (row startup_final_state). comparator_lv_edge has its
        second and third attempts (design note 27). The test-mode decks raise
        test at 4 us, stop at 124 us and save two vectors.
-     - startup_final_state met at every corner; comparator lv span 1.320 V at fast_hot, at its limit and no longer past it (design note 27); CI time in the README.
+     - startup_final_state met at every corner; comparator_lv_edge on the pending list with three attempts, the third met 1.320 V but lost an operating point in the whole run (design note 27); CI time in the README.
    * - M8
      - The test-mode mismatch rows.
      - serious
