@@ -218,13 +218,32 @@ Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 0.978,
 the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
 core. The trim is taken once at 27 C and nominal supply.
 
+The comparator takes a copy of the bandpass state. Its null is taken with
+test low, and the DC step that the damping swap makes at x1 when test
+rises moves its decision point by about 0.7 times integrator 2's loss
+times that step: 0.0047 IB on average and -0.017 to +0.026 IB at three
+sigma over 30 seeds, against a limit of 0.01 IB (design note 28).
+
+The test mode does not yet reach its yield over mismatch. Over 30 seeds at
+tt on the extracted core, 20 parts grow in test mode and 11 count within
+3 % of their AC centre. The 10 that do not grow have random integrator
+losses as large as the test damping (8 seeds) or a ring that runs into
+class-A limiting before nine periods (2 seeds). Of the parts that grow, 6
+run into limiting within the count and 8 count 3 % to 4 % low, because
+the count follows integrator 2's loss as 0.972 - 0.55 loss2. The net
+damping follows -0.149 + 0.97 loss1 + 1.17 loss2, so its sigma of 0.05
+stands against a nominal -0.065 (design note 18). A smaller ratio spread in
+the type-B loops, about three times the units in every array with
+follower-driven mirrors, or a test branch whose strength follows the ring
+would change this (design notes 18 and 20).
+
 7. Characteristics
 ==================
 
 The table gives every row of the specification with its limit, its worst
 figure over the corners and where that occurs. The figures are from the
 clean-clone CI run named in the README (``signoff run
-signoff/biquad.toml`` on commit 0f9bb86). The source column says what was simulated:
+signoff/biquad.toml`` on commit 1dfbd08). The source column says what was simulated:
 "extracted core" has the integrator and the gain cell extracted from their
 layout and the other blocks as schematic.
 
@@ -240,26 +259,26 @@ layout and the other blocks as schematic.
      - Source
    * - function_typical
      - -1 to 1 dB
-     - -0.50 dB
+     - -0.4526 dB
      - tt
      - function
      - extracted core
    * - function
      - -1 to 1 dB
-     - -0.89 dB
+     - -0.8481 to -0.1667 dB
      - slow_cold
      - function
      - extracted core
    * - bp_center_untrimmed
      - 80 to 120 kHz
-     - 90.3 to 106.9 kHz
-     - slow_cold, fast_hot
+     - 90.246 to 106.81 kHz
+     - slow_cold
      - ac
      - extracted core
    * - bp_center_trimmed
      - 97 to 103 kHz
-     - 98.95 to 99.73 kHz
-     - fast_hot, slow_cold
+     - 98.872 to 99.615 kHz
+     - fast_hot
      - trim
      - extracted core
    * - tuning_linearity
@@ -282,19 +301,19 @@ layout and the other blocks as schematic.
      - extracted core
    * - lp_thd
      - at most 1 %
-     - 0.41 %
+     - 0.3777 %
      - slow_cold
      - thd
      - extracted core
    * - npn_vce
      - at most 1.5 V
-     - 1.34 V
-     - slow_cold at 2.625 V
+     - 1.3351 V
+     - slow_cold vdd=2.625
      - vce
      - extracted core
    * - osc_start
      - at most 20 periods
-     - 1.21 periods
+     - 0.939 periods
      - slow_cold
      - testmode
      - extracted core
@@ -306,19 +325,19 @@ layout and the other blocks as schematic.
      - extracted core
    * - power
      - at most 18 uW
-     - 13.2 uW
+     - 13.10139 uW
      - tt
      - power
      - extracted core
    * - loop_stability
      - at least 45 degrees
-     - 58.6 degrees
+     - 58.65 deg
      - slow_cold
      - stability
      - extracted core
    * - startup
      - at most 100 us
-     - 47.1 us
+     - 45.642 us
      - slow_cold
      - startup
      - extracted core
@@ -391,25 +410,25 @@ The project's own rows follow in the same form.
      - Source
    * - stopband_excess
      - at most 3 dB
-     - 6.83 dB lowpass, unmet (bandpass 2.08 dB)
+     - 6.80 dB lowpass, unmet (bandpass 2.00 dB)
      - slow_cold
      - ac
      - extracted core
    * - hp_peaking
      - at most 0.5 dB
-     - 0.34 dB
+     - 0.3441 dB
      - slow_cold
      - ac
      - extracted core
    * - twotone_product
      - at most -40 dB
-     - -34.0 dB, unmet
+     - -34.0157 dB, unmet
      - slow_cold
      - twotone
      - extracted core
    * - osc_start_mismatch
      - at most 20 periods
-     - 17 of 30 seeds do not start, unmet
+     - 10 of 30 seeds do not start, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
@@ -421,22 +440,46 @@ The project's own rows follow in the same form.
      - extracted core
    * - comparator_offset
      - +-0.01 IB, 3 sigma
-     - -0.0081 to +0.0076 IB
+     - -0.0090 to 0.0084 (mean +-3 sigma) IB
      - tt, 30 seeds
      - comparator
      - schematic
    * - comparator_hysteresis
      - at most 0.02 IB
-     - 0.0048 IB
+     - 0.0047768 IB
      - slow_cold
      - comparator
      - schematic
    * - comparator_delay
      - at most 0.2 us
-     - 0.189 us
+     - 0.1893 us
      - slow_cold
      - comparator
      - schematic
+   * - decision_offset
+     - +-0.01 IB, 3 sigma
+     - -0.0168 to 0.0261 IB (mean +-3 sigma), unmet
+     - tt, 30 seeds
+     - testmode
+     - extracted core
+   * - headroom_main
+     - at least 0.15 V
+     - 0.1232 V, unmet
+     - fast_hot
+     - headroom
+     - extracted core
+   * - headroom_cascode
+     - at least 0.1 V
+     - 0.0843 V, unmet
+     - fast_hot
+     - headroom
+     - extracted core
+   * - startup_final_state
+     - at most 0.02 IB
+     - 0.00002 IB
+     - slow_cold
+     - startup
+     - extracted core
 
 Further figures of the same runs are given below for design use.
 
@@ -455,9 +498,30 @@ Further figures of the same runs are given below for design use.
    * - Two-tone product at f0, 0.25 IB tones at 8 f0 and 9 f0, bandpass pin
      - -34.8 dB below one tone
      - twotone, extracted core, tt
-   * - Phase margin of the local loops at x, 10 kHz to 1 MHz settings
-     - 58.6 to 60.7 degrees
+   * - Phase margin of the local loops at x, 10 kHz setting
+     - 58.65, 58.84, 59.20 degrees at slow_cold, tt, fast_hot
      - stability, extracted core
+   * - Phase margin of the local loops at x, 100 kHz setting
+     - 58.88, 59.04, 59.34 degrees at slow_cold, tt, fast_hot
+     - stability, extracted core
+   * - Phase margin of the local loops at x, 1 MHz setting
+     - 59.92, 60.01, 60.15 degrees at slow_cold, tt, fast_hot
+     - stability, extracted core
+   * - Lowpass, bandpass and highpass at 5 f0 and 10 f0, 100 kHz setting, tt
+     - -25.3 and -33.4 dB, -9.8 and -15.4 dB, +0.17 and -0.31 dB
+     - ac, extracted core
+   * - Excess over the second-order response, lowpass, bandpass, highpass, 10 kHz and 1 MHz settings, tt
+     - 6.5 and 6.9 dB, 1.4 and 0.6 dB, 0.37 and -0.02 dB
+     - tuning, extracted core
+   * - Two-tone product at f0 at slow_cold, tt and fast_hot
+     - -34.0, -34.8 and -36.1 dB below one tone
+     - twotone, extracted core
+   * - Decision offset in test mode, mean and three sigma over 30 seeds, tt
+     - 0.0047 IB, -0.017 to +0.026 IB
+     - testmode, extracted core
+   * - Trim step of code 31 over code 16 at the 1 MHz setting (1.225 asked)
+     - 1.2176, 1.2143, 1.2129 at slow_cold, tt, fast_hot
+     - tuning, extracted core
    * - Bandpass output noise, 30 to 300 kHz
      - 0.97 to 1.16 nA rms in the model, 1.02 to 1.21 nA in .noise of the whole filter
      - model, extracted core
@@ -468,11 +532,7 @@ Further figures of the same runs are given below for design use.
      - 0.999 to 1.000
      - model
 
-Over 30 mismatch seeds at tt, 13 parts grow in test mode and 17 do not,
-because the random loss of the integrators is as large as the test damping,
-which sits near -0.05 on the extracted core (design notes 18, 24 and 25),
-and the count of those that do moves with integrator 2's random loss
-(design note 20). Only 9 of 30 count within 3 % of their AC centre. The
+The test mode's yield over mismatch is given in section 6. The
 dynamic range is about 15 dB below the stretch row because the class-A filter's
 noise falls only with its capacitance (design note 21). The lowpass stands
 above the second-order response near 10 f0 (design note 23). The highpass
@@ -504,9 +564,11 @@ extraction). Their floorplan and extracted figures are in
 10. Plots
 =========
 
-The plots are made by ``doc/plots.py`` (``make plots``) from the runs of
+The plots were made by ``doc/plots.py`` (``make plots``) from the runs of
 the clean-clone CI run of commit 0f9bb86, with the integrator and the gain
-cell extracted. The response plot shows each pin beside the second-order
+cell extracted, and were not renewed from the run of commit 1dfbd08,
+because ``doc/plots.py`` still reads the log of the former ac deck that
+benches/ac.py replaced. The response plot shows each pin beside the second-order
 response of its own f0 and Q.
 
 .. image:: plots/tuning.png

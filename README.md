@@ -36,7 +36,7 @@ only.
 ## 2 Results
 
 The table below comes from the clean-clone run of `bash .ci/run` on commit
-0f9bb86 (section 5), whose `signoff run signoff/biquad.toml` took the worst
+1dfbd08 (section 5), whose `signoff run signoff/biquad.toml` took the worst
 figure over the corners tt, slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff,
 2.625 V, 70 C). The integrator and the gain cell are simulated from their
 extracted layout and the other blocks from the schematic; the column View
@@ -47,22 +47,22 @@ signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | -1 to 1 | -0.496 | dB | tt | function | extracted core | met |
-| function | -1 to 1 | -0.891 | dB | slow_cold | function | extracted core | met |
-| bp_center_untrimmed | 80 to 120 | 90.35 to 106.87 | kHz | slow_cold, fast_hot | ac | extracted core | met |
-| bp_center_trimmed | 97 to 103 | 98.95 to 99.73 | kHz | fast_hot, slow_cold | trim | extracted core | met |
+| function_typical | -1 to 1 | -0.4526 | dB | tt | function | extracted core | met |
+| function | -1 to 1 | -0.8481 to -0.1667 | dB | slow_cold | function | extracted core | met |
+| bp_center_untrimmed | 80 to 120 | 90.246 to 106.81 | kHz | slow_cold | ac | extracted core | met |
+| bp_center_trimmed | 97 to 103 | 98.872 to 99.615 | kHz | fast_hot | trim | extracted core | met |
 | tuning_linearity | 0.9 to 1.1 | 0.9289 | | fast_hot | tuning | extracted core | met |
 | lp_q | 0.6364 to 0.7778 | 0.7101 to 0.7300 | | slow_cold, fast_hot | ac | extracted core | met |
 | lp_q_mismatch | 0.6364 to 0.7778 | 0.665 to 0.764 | | tt, 30 seeds | ac | extracted core | met |
-| lp_thd | at most 1 | 0.407 | % | slow_cold | thd | extracted core | met |
-| npn_vce | at most 1.5 | 1.335 | V | slow_cold | vce | extracted core | met |
-| osc_start | at most 20 | 1.21 | periods | slow_cold | testmode | extracted core | met |
+| lp_thd | at most 1 | 0.3777 | % | slow_cold | thd | extracted core | met |
+| npn_vce | at most 1.5 | 1.3351 | V | slow_cold vdd=2.625 | vce | extracted core | met |
+| osc_start | at most 20 | 0.939 | periods | slow_cold | testmode | extracted core | met |
 | count_vs_ac | 0.97 to 1.03 | 0.9762 to 0.9798 | | slow_cold, fast_hot | testmode | extracted core | met |
-| power | at most 18 | 13.19 | uW | tt | power | extracted core | met |
-| loop_stability | at least 45 | 58.63 | deg | slow_cold | stability | extracted core | met |
-| startup | at most 100 | 47.1 | us | slow_cold | startup | extracted core | met |
+| power | at most 18 | 13.10139 | uW | tt | power | extracted core | met |
+| loop_stability | at least 45 | 58.65 | deg | slow_cold | stability | extracted core | met |
+| startup | at most 100 | 45.642 | us | slow_cold | startup | extracted core | met |
 | model_agreement | 0.98 to 1.02 | 0.9831 to 0.9849 | | fast_hot, slow_cold | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 34.22 to 35.01 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
+| bp_dynamic_range | at least 50 | 33.954 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
 | tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
@@ -75,14 +75,18 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| stopband_excess | at most 3 | 6.28 to 6.83 (lowpass; bandpass 2.08 at tt) | dB | slow_cold | ac | extracted core | missed |
-| hp_peaking | at most 0.5 | 0.254 to 0.341 | dB | slow_cold | ac | extracted core | met |
-| twotone_product | at most -40 | -36.0 to -34.0 | dB | slow_cold | twotone | extracted core | missed |
-| osc_start_mismatch | at most 20 | 17 of 30 seeds do not start | periods | tt | testmode | extracted core | missed |
+| stopband_excess | at most 3 | 6.8005 (lowpass) | dB | slow_cold | ac | extracted core | missed |
+| hp_peaking | at most 0.5 | 0.3441 | dB | slow_cold | ac | extracted core | met |
+| twotone_product | at most -40 | -34.0157 | dB | slow_cold | twotone | extracted core | missed |
+| osc_start_mismatch | at most 20 | 10 of 30 seeds do not start | periods | tt, 30 seeds | testmode | extracted core | missed |
 | count_vs_ac_mismatch | 0.97 to 1.03 | 9 of 30 seeds inside | | tt | testmode | extracted core | missed |
-| comparator_offset | -0.01 to 0.01 | -0.0081 to 0.0076 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
-| comparator_hysteresis | at most 0.02 | 0.0048 | IB | slow_cold | comparator | schematic | met |
-| comparator_delay | at most 0.2 | 0.189 | us | slow_cold | comparator | schematic | met |
+| comparator_offset | -0.01 to 0.01 | -0.0090 to 0.0084 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
+| comparator_hysteresis | at most 0.02 | 0.0047768 | IB | slow_cold | comparator | schematic | met |
+| comparator_delay | at most 0.2 | 0.1893 | us | slow_cold | comparator | schematic | met |
+| decision_offset | -0.01 to 0.01 | -0.0168 to 0.0261 (mean +-3 sigma) | IB | tt, 30 seeds | testmode | extracted core | missed |
+| headroom_main | at least 0.15 | 0.1232 | V | fast_hot | headroom | extracted core | missed |
+| headroom_cascode | at least 0.1 | 0.0843 | V | fast_hot | headroom | extracted core | missed |
+| startup_final_state | at most 0.02 | 2 | IB | slow_cold | startup | extracted core | met |
 
 The highpass peaking is met since the integrator's base line b was redrawn
 with 105 fF of wiring in place of 154 fF (`doc/notes/25-base-line-wiring.rst`).
@@ -95,9 +99,18 @@ centre need (`doc/notes/24-test-mode-after-base-lines.rst`). With the
 highpass peaking gone, the highpass pin at 1 MHz leaves the function row
 0.11 dB inside its limit at slow_cold. Both test-mode mismatch rows miss
 because the random loss of the two integrators is as large as the
-test-mode damping, which sits near -0.05 at tt
-(`doc/notes/18-test-damping-spread.rst`,
-`doc/notes/20-count-against-ac-over-mismatch.rst`). The dynamic range
+test-mode damping, which sits near -0.065 at tt. Over 30 seeds 20 parts
+grow and 11 count within 3 % of their AC centre, and every seed that misses
+is sorted by cause in `doc/notes/18-test-damping-spread.rst` (net damping,
+class-A limiting, integrator 2's loss; see also
+`doc/notes/20-count-against-ac-over-mismatch.rst`). The comparator now
+takes the bandpass state, which cut the move of its decision point when
+test rises from 0.127 IB to 0.0072 IB at one sigma, still 0.026 IB at three
+sigma against 0.01 IB (`doc/notes/28-decision-point.rst`). The replica
+cascode bias keeps every in-loop PMOS saturated at every setting, trim code
+and corner, but at fast_hot at the 16.2 nA setting the main device has
+0.123 V and the cascode 0.084 V over its saturation voltage against the
+project's 0.15 V and 0.1 V (`doc/notes/26-cascode-bias-replica.rst`). The dynamic range
 stays below its stretch row, because the noise of a class-A log-domain
 filter falls only with its capacitance (`doc/notes/21-dynamic-range.rst`).
 
@@ -156,13 +169,16 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone of commit 0f9bb86 with an empty HOME took
-28.1 minutes of wall time on 8 cores and ended with exit code 0. pytest
-took 46 s (227 passed), `signoff/core.toml` ended SIGNOFF PASS with both
+`bash .ci/run` in a fresh clone of commit 1dfbd08 with an empty HOME took
+34.4 minutes of wall time on 8 cores and ended with exit code 0. pytest
+took 39 s (228 passed), `signoff/core.toml` ended SIGNOFF PASS with both
 faults caught, and `signoff/biquad.toml` ended SIGNOFF OPEN: the spec stage
-took 24.6 minutes, every locked row was met at every corner, the four rows
+took 27.2 minutes, every locked row was met at every corner, the seven rows
 that miss are on the pending list, and the faults stage caught both planted
-faults in 140 s. The spec stage had taken 35 minutes before the test-mode
-and trim transients started with the comparator already enabled and
-stopped at 128 us (`ennead/testmode.py`), and before the long transients
-(test mode, trim, function, startup, thd and twotone) used the KLU solver.
+faults in 376 s. The run misses the 25-minute aim. Half of the spec stage is
+the testmode bench, whose 30 mismatch seeds each run an AC deck and a
+124 us transient of the whole filter on one thread. The test-mode sequence
+was moved 4 us earlier, the transient saves only two vectors and takes a
+100 ns step limit, and the op and AC decks went back to the default solver
+after KLU lost the operating point at fast_hot. A truncation tolerance of 7
+stalled in half of the seeds and was not kept.
