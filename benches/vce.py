@@ -45,9 +45,10 @@ def levels(name, ibset, vload, test):
 
     # Each solver loses some of these operating points that the other finds
     # (the default one at fast_hot, 1.62 uA and 0.8 V, after six minutes of
-    # stepping), so KLU, which finds that one in seconds, goes first.
+    # stepping). KLU finds most of them in seconds, so it goes first and is
+    # given two minutes.
     try:
-        output = run_deck(name, body)
+        output = run_deck(name, body, minutes=2)
     except SimulationError:
         output = run_deck(name, body.replace(".option klu\n", "", 1))
     return {node: float(value) for node, value in VALUE.findall(output)}
