@@ -5,7 +5,7 @@
 .include ../cells/integrator.sp
 .include ../cells/gain_cell.sp
 
-xdut c1 c2 x1 bh d hp lpx vcr 0 gain_cell
+xdut c1 c2 x1 bh d hp lpx t vcr 0 gain_cell
 
 * replicas of Q4 and Q1, diode connected at 2 IB
 iref1 0 c1 dc {2*ib}
@@ -26,6 +26,7 @@ vvcr vcr 0 dc 1.5
 vd   d   0 dc 1.3
 vhp  hp  0 dc 1.3
 vlpx lpx 0 dc 1.3
+vt   t   0 dc 1.3
 
 .control
 set num_threads=1
@@ -35,7 +36,9 @@ op
 let k = -i(vd)/i(vq1)
 let hp_ratio = -i(vhp)/i(vq3)
 let lpx_ratio = -i(vlpx)/i(vq2)
+let transfer_ratio = -i(vt)/i(vq1)
 echo "k = $&k"
 echo "hp_ratio = $&hp_ratio"
 echo "lpx_ratio = $&lpx_ratio"
+echo "transfer_ratio = $&transfer_ratio"
 .endc

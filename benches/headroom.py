@@ -13,7 +13,7 @@ from ennead.testmode import settings
 TOP = "xdut vdd vddd 0 ibias iin ilp ibp ihp trim4 trim3 trim2 trim1 trim0 test comp_en comp_out biquad"
 LEAVES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
           "cap_cmim", "rsil", "rppd", "rhigh"}
-MIRRORS = {"pbranch", "pbranch_bp", "pbranch_fb", "pbranch15"}
+MIRRORS = {"pbranch", "pbranch_bp", "pbranch_fb", "pbranch15", "pbranch_long"}
 SOURCES = {"psource"}
 SETTINGS = {"16na": 16.2e-9, "162na": 162e-9, "1620na": 1.62e-6}
 CODES = (0, 16, 31)

@@ -30,7 +30,7 @@ foreach setting 16.2n 162n 1.62u
   alter isig ac = 1
   alter ix2 ac = 0
   ac dec 40 100 1g
-  wrdata stab_$setting i(vldbp) v(xdut.c1) v(xdut.c2) v(xdut.xmir.m1a) v(xdut.xmir.m2) v(xdut.lpx) v(xdut.d)
+  wrdata stab_$setting i(vldbp) v(xdut.c1) v(xdut.c2) v(xdut.xmir.m1a) v(xdut.xmir.m1t) v(xdut.xmir.m2) v(xdut.lpx) v(xdut.d)
   destroy all
 
   * loop at x1, both capacitor lines held

@@ -47,7 +47,8 @@ for setting in ("16.2n", "162n", "1.62u"):
     # Lag of each in-loop node behind the capacitor line that drives it, and
     # the single pole it stands for, in multiples of the centre frequency.
     # The mirror lines and the copy collectors swing against the line.
-    for node, line in (("xmir.m1a", "c1"), ("xmir.m2", "c2"), ("lpx", "c2"), ("d", "c1")):
+    for node, line in (("xmir.m1a", "c1"), ("xmir.m1t", "c1"), ("xmir.m2", "c2"), ("lpx", "c2"),
+                       ("d", "c1")):
         ratio = -(value_at(freq, table.complex(f"v(xdut.{node})"), center)
                   / value_at(freq, table.complex(f"v(xdut.{line})"), center))
         node_lag = -np.angle(ratio, deg=True)

@@ -51,10 +51,16 @@ cwtr  ntr vss 20f
 * Integrator sinks, every follower at the density of Q3 (1.2 IB in 72
 * units), 0.6 IB for the 36 units of Q2. The units are kept small because
 * the gate line charges from IB alone at power-up.
-xsb1 sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc1 sc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb2 sb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc2 sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb1  sb1 ntr vss vss sg13_hv_nmos w=2u l=8u m=9  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc2  sc2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The capacitor sink of integrator 1 and the base sink of integrator 2 set
+* Q through their ratio to the other sinks, so each is four times the area,
+* two units in series for every unit of current. The other two barely move Q.
+xsc1a sc1 ntr nsc1 vss sg13_hv_nmos w=2u l=8u m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc1b nsc1 ntr vss vss sg13_hv_nmos w=2u l=8u m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2a sb2 ntr nsb2 vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb2b nsb2 ntr vss vss sg13_hv_nmos w=2u l=8u m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * removal and auxiliary sinks
 xsx2  sx2   ntr vss vss sg13_hv_nmos w=2u l=8u m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -88,7 +94,8 @@ cwcy  vcpy vss 10f
 
 * Cascoded sources in units of IB/5. px1l carries 2 IB for the lowpass copy
 * and 0.2 IB for the quiescent current that the feedback branch of
-* integrator 1, at 0.92 of Q4, leaves short at x1. k 2 IB is rounded to 14.
+* integrator 1, at 0.937 of Q4, leaves short at x1 (0.13 IB, rounded up).
+* k 2 IB is rounded to 14.
 xpx1l px1l vbp vcp vdd psource units=11
 xpx1d px1d vbp vcp vdd psource units=14
 

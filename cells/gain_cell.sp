@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 * k is the ratio of separately drawn emitter units sharing the capacitor line
 * c1 with the 64 units of Q4 in integrator 1. The highpass copy has its own
-* base line, so b1 carries only Q1 and Q2, as b2 does.
+* base line, so b1 carries only Q1 and Q2, as b2 does. The transfer into
+* integrator 2 leaves c1 through a copy of its own, so the ratio errors of
+* Q4 and of the feedback mirror m1a do not reach it.
 
 * ---- nine damping units ---------------------------------------------------
 .subckt gain_row9 c b e vss
@@ -47,7 +49,8 @@ xu3 c b e vss npn13G2 Nx=4 selft=0
 * d       damping copy k (2 IB + V) into x1
 * hp      Q1 copy of integrator 1 for the highpass pin
 * lpx     Q4 copy of integrator 2, the lowpass feedback into x1
-.subckt gain_cell c1 c2 x1 bh d hp lpx vcr vss
+* t       Q4 copy of integrator 1, the transfer into integrator 2
+.subckt gain_cell c1 c2 x1 bh d hp lpx t vcr vss
 * damping copy, 90 units against 64 for k = 1.406
 xd0 d c1 vss vss gain_row9
 xd1 d c1 vss vss gain_row9
@@ -86,8 +89,18 @@ xl5 lpx c2 vss vss copy_row8
 xl6 lpx c2 vss vss copy_row8
 xl7 lpx c2 vss vss copy_row8
 
-* Q trim on c2. The lowpass path lags about 6 degrees at f0 in the two
-* mirror lines, so the phase-read Q stood 5 % high with equal capacitors.
-* 1.25 pF more on c2 lowers it by sqrt(C1/C2).
-xcq c2 vss cap_cmim w=28.9u l=28.9u
+* transfer copy, 64 units like Q4 of integrator 1
+xt0 t c1 vss vss copy_row8
+xt1 t c1 vss vss copy_row8
+xt2 t c1 vss vss copy_row8
+xt3 t c1 vss vss copy_row8
+xt4 t c1 vss vss copy_row8
+xt5 t c1 vss vss copy_row8
+xt6 t c1 vss vss copy_row8
+xt7 t c1 vss vss copy_row8
+
+* Q trim on c2. The lowpass path lags in the mirror lines, so the
+* phase-read Q stands above 0.707 with equal capacitors. 2.5 pF more on c2
+* lowers it by sqrt(C1/C2) and centres the mismatch run near 0.71.
+xcq c2 vss cap_cmim w=41u l=41u
 .ends gain_cell

@@ -20,14 +20,24 @@ xp out1 g  vdd  vdd sg13_hv_pmos w=56.25u l=1u   as=19.1p ad=19.1p ps=113.18u pd
 xc out  gc out1 vdd sg13_hv_pmos w=56.25u l=0.5u as=19.1p ad=19.1p ps=113.18u pd=113.18u
 .ends pbranch_bp
 
-* ---- feedback branch of integrator 1, 0.92 of pbranch ------------------------
+* ---- feedback branch of integrator 1, 0.937 of pbranch -----------------------
 * The loop lags about 5 degrees at f0 in its mirror lines and x nodes, which
-* alone makes the test-mode damping about -0.14 instead of -1/15. A loss of 0.08 in
-* integrator 1 takes that back in test mode. In normal mode it adds to k.
+* alone makes the test-mode damping about -0.14 instead of -1/15. A loss of
+* 0.063 in integrator 1 takes that back in test mode. In normal mode it adds
+* to k.
 .subckt pbranch_fb out g gc vdd
-xp out1 g  vdd  vdd sg13_hv_pmos w=36.8u l=1u   as=12.5p ad=12.5p ps=74.28u pd=74.28u
-xc out  gc out1 vdd sg13_hv_pmos w=40u   l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xp out1 g  vdd  vdd sg13_hv_pmos w=37.48u l=1u  as=12.7p ad=12.7p ps=75.64u pd=75.64u
+xc out  gc out1 vdd sg13_hv_pmos w=40u    l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends pbranch_fb
+
+* ---- transfer branch into integrator 2 ---------------------------------------
+* 80u/2u: four times the area of pbranch for 1 % pair sigma, and the gate
+* load of the line that the transfer left, so the loop keeps its lag. Its line
+* carries no other copy, whose ratio would fall out with the longer channel.
+.subckt pbranch_long out g gc vdd
+xp out1 g  vdd  vdd sg13_hv_pmos w=80u l=2u   as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xc out  gc out1 vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+.ends pbranch_long
 
 * ---- test-mode branch, 1/15 of pbranch --------------------------------------
 .subckt pbranch15 out g gc vdd
@@ -56,6 +66,7 @@ xp a on_b b vdd sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * ---- output mirrors -----------------------------------------------------------
 * o1, o2    Q4 collectors of the two integrators
+* o1t       transfer copy of integrator 1's Q4
 * x1, x2    input sums of the two integrators
 * d         damping copy from the gain cell
 * lpx       lowpass copy of integrator 2 for x1
@@ -66,7 +77,7 @@ xp a on_b b vdd sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * tnet      test branch with its 2 IB/15 sink
 * slp       2 IB sink of the lowpass pin
 * scf       2 IB sink of the comparator feed
-.subckt output_mirrors o1 o2 x1 x2 d lpx hpc sbp ilp ibp ihp cmp
+.subckt output_mirrors o1 o2 o1t x1 x2 d lpx hpc sbp ilp ibp ihp cmp
 + dnet tnet slp scf test comp_en vcn vcnl vcp vcr vdd vss
 
 * mode logic, two stages so both polarities switch at one threshold
@@ -84,12 +95,17 @@ xicdel comp_b  comp_d vdd vss inverter
 xn1a m1a vcn o1 vss ncasc
 xm1a m1a m1a vcp vdd pbranch
 xf1a x1  m1a vcp vdd pbranch_fb
-xt1a x2  m1a vcp vdd pbranch
 xh1a ihp m1a vcp vdd pbranch
 xb1a ibp m1a vcp vdd pbranch_bp
 xs1a tnet m1a vcp vdd pbranch15
 xc1a cfp  m1a vcp vdd pbranch
 cw1a m1a vss 40f
+
+* ---- transfer line into integrator 2 ------------------------------------------
+xn1t m1t vcn o1t vss ncasc
+xm1t m1t m1t vcp vdd pbranch_long
+xt1a x2  m1t vcp vdd pbranch_long
+cw1t m1t vss 20f
 
 * ---- integrator 2: lossless feedback, lowpass pin ---------------------------
 xn2  m2  vcn o2 vss ncasc

@@ -158,16 +158,18 @@ The damping is a copy of Q4 in integrator 1 with 90 units against 64
 (k = 1.406), sunk from x1 through a cascode, so no mirror sits in the
 damping path. The highpass copy of Q1 sits on its own base line, driven
 from x1 by a follower of 64 units at the density of Q2. The bandpass pin,
-the transfer into integrator 2, the highpass balance and the comparator
-feed are copies on the feedback mirror line of integrator 1, and the
-lowpass pin is a copy on the line of integrator 2. All in-loop MOS
-devices run in weak or moderate inversion up to the 1 MHz setting.
+the highpass balance and the comparator feed are copies on the feedback
+mirror line of integrator 1, and the lowpass pin is a copy on the line of
+integrator 2. The transfer into integrator 2 has a Q4 copy of its own on
+c1 and its own mirror line of 80u/2u devices, so the ratio errors of the
+feedback line reach the lowpass Q only once (design note 29). All in-loop
+MOS devices run in weak or moderate inversion up to the 1 MHz setting.
 
 The loop lags about 5 degrees at f0 in its mirror lines and x nodes. The
-feedback branch of integrator 1 is 0.92 of its mirror diode, a loss of
-0.08 that takes this lag back in test mode and is part of the damping in
-normal mode, and a 1.25 pF plate on c2 sets the lowpass Q (design
-note 24).
+feedback branch of integrator 1 is 0.937 of its mirror diode, a loss of
+0.063 that takes this lag back in test mode and is part of the damping in
+normal mode, and a 2.5 pF plate on c2 centres the lowpass Q over mismatch
+(design notes 24 and 29).
 
 In test mode a copy of the bandpass state at 1/15 replaces the damping. The
 damping copy and its balance meet at one node, as do the test branch and
@@ -194,7 +196,7 @@ The blocks and their files are listed below.
    * - gain_cell
      - ``cells/gain_cell.sp``
      - damping copy, highpass copy of Q1 and its follower, lowpass
-       feedback copy, Q trim plate on c2; drawn
+       feedback copy, transfer copy, Q trim plate on c2; drawn
    * - output_mirrors
      - ``cells/output_mirrors.sp``
      - feedback mirrors, mode switches, test branch, pin cascodes

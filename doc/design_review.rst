@@ -366,8 +366,9 @@ became of them are below.
    * - R5
      - The lowpass Q mismatch row fails about one run in three.
      - moderate
-     - The phase-read Q is centred near 0.71 with the Q trim plate on c2.
-     - lp_q_mismatch over 30 seeds (README).
+     - The transfer into integrator 2 got its own Q4 copy and mirror line,
+       and two sinks four times the area: sigma 3.6 % to 2.6 % (design note 29).
+     - lp_q_3sigma over 30 seeds (README).
    * - R6
      - The b1 follower split across two drawn cells is outside the common
        centroid, and x1 and b1 wiring between cells is not extracted.

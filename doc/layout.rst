@@ -32,7 +32,7 @@ to the c tracks of the rows outside, so no c track runs beside b. In the integra
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
 0.2 pF plate from x to b sits below the block. The gain cell carries the
-1.25 pF Q trim plate (28.9 um square) from c2 to vss left of its spines.
+2.5 pF Q trim plate (41 um square) from c2 to vss left of its spines.
 ``doc/plots/core_layout.png`` shows both cells. It is written by
 ``doc/plot_layout.py`` from ``build/gds`` (``make plots`` runs it too), and
 the picture below was made from the GDS that the sign-off run of section 4
@@ -62,10 +62,10 @@ Every npn13G2 substrate is on vss.
      - 236 npn13G2 Nx = 1, 5 cap_cmim
      - 70 Nx = 1
    * - gain_cell
-     - 176.0 x 147.2
-     - 25,907
-     - 218 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
-     - 70 Nx = 1, 24 Nx = 4
+     - 190.1 x 175.6
+     - 33,389
+     - 282 npn13G2 Nx = 1, 16 npn13G2 Nx = 4, 1 cap_cmim
+     - 78 Nx = 1, 24 Nx = 4
 
 The ports are labelled on the spines with the names below.
 
@@ -77,7 +77,7 @@ The ports are labelled on the spines with the names below.
    * - integrator
      - x, b, o, vcr, vss, c
    * - gain_cell
-     - x1, d, lpx, c1, c2, bh, hp, vcr, vss
+     - x1, d, lpx, t, c1, c2, bh, hp, vcr, vss
 
 3 Centroid pattern
 ------------------
@@ -136,6 +136,10 @@ The letters of the two plans name the devices below.
      - lowpass feedback copy
      - lpx, c2, vss
      - 64 Nx = 1
+   * - T
+     - transfer copy into integrator 2
+     - t, c1, vss
+     - 64 Nx = 1
    * - F
      - follower of the highpass line
      - vcr, x1, bh
@@ -145,25 +149,30 @@ The letters of the two plans name the devices below.
      - hp, bh, vss
      - 16 Nx = 4
 
-The copies D and L take the outer rows of the Nx = 1 block and the follower
-F the four inner rows. Each D row holds 15 units and one extra dummy, which
-changes ends from row to row.
+The copies D and L take the outer rows of the Nx = 1 block, the transfer
+copy T a row in each quarter, and the follower F the four inner rows. Each
+D row holds 15 units and one extra dummy, which changes ends from row to
+row.
 
 .. code-block:: text
 
    ------------------      Nx = 1
    -DDDDDDDDDDDDDDD--
    -LLLLLLLLLLLLLLLL-
+   -TTTTTTTTTTTTTTTT-
    --DDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDD--
+   -TTTTTTTTTTTTTTTT-
    -FFFFFFFFFFFFFFFF-
    -FFFFFFFFFFFFFFFF-
    -FFFFFFFFFFFFFFFF-
    -FFFFFFFFFFFFFFFF-
+   -TTTTTTTTTTTTTTTT-
    --DDDDDDDDDDDDDDD-
    -LLLLLLLLLLLLLLLL-
    -DDDDDDDDDDDDDDD--
+   -TTTTTTTTTTTTTTTT-
    -LLLLLLLLLLLLLLLL-
    --DDDDDDDDDDDDDDD-
    ------------------
@@ -192,10 +201,10 @@ The checks gave the results below.
      - 0 errors
    * - LVS, Magic and netgen, shorted dummies dropped
      - 241 devices and 6 ports match
-     - 235 devices and 9 ports match
+     - 299 devices and 10 ports match
    * - extracted wiring, capacitance only
      - 573 fF
-     - 627 fF
+     - 790 fF
 
 The extracted netlists of that run give each net the wiring capacitance
 below, to all other nets together. Node x carries 195 fF, of which 107 fF is
@@ -219,13 +228,13 @@ not on x1.
      - 129
    * - gain_cell
      - x1, bh
-     - 82, 144
+     - 85, 149
    * - gain_cell
-     - d, lpx, hp
-     - 113, 86, 59
+     - d, lpx, t, hp
+     - 118, 90, 91, 64
    * - gain_cell
      - c1, c2, vcr
-     - 115, 96, 89
+     - 187, 103, 93
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x
@@ -264,7 +273,8 @@ The same decks print the low-frequency gain of the lossy integrator (1.012,
 1.013 and 1.014). It sits above one because the base current of Q1 takes a
 larger share of the small Q2 current than the base current of Q4 takes of
 Q3. The copy ratios read 1.004 to 1.005 for hp over the bh replica and
-1.004 to 1.006 for lpx over the c2 replica.
+1.004 to 1.006 for lpx over the c2 replica and for the transfer copy over
+the c1 replica.
 
 The corner of a bare 10 pF was found from the schematic deck of that
 ``signoff sim`` run, run again by hand in ngspice at tt with 90 pF added on

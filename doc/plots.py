@@ -28,7 +28,7 @@ OUT = ROOT / "doc/plots"
 
 def response():
     table = read_wrdata(RUNS / "ac/tt/ac.txt")
-    figures = post_figures(RUNS / "ac/tt/post.log")
+    figures = post_figures(RUNS / "ac/tt/command.log")
     center, q = 1e3 * figures["bp_center_khz"], figures["lp_q"]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     pins = (("i(vldlp)", "lowpass", "lowpass"), ("i(vldbp)", "bandpass", "bandpass"),
@@ -49,7 +49,7 @@ def response():
 
 
 def post_figures(path):
-    """Figures printed as name = value by a post script."""
+    """Figures printed as name = value by a bench."""
     figures = {}
     for line in Path(path).read_text().splitlines():
         name, equals, value = line.partition(" = ")
@@ -65,7 +65,7 @@ def tuning():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in ("tt", "slow_cold", "fast_hot"):
         settings, centers = [], []
-        for path in sorted((RUNS / f"tuning/{corner}").glob("tuning_*")):
+        for path in sorted((RUNS / f"tuning/{corner}").glob("tuning_*[nu]")):
             text = path.name.removeprefix("tuning_")
             value = float(text.replace("n", "e-9").replace("u", "e-6"))
             table = read_wrdata(path)
@@ -110,6 +110,12 @@ def lowpass_q_spread():
     axis.hist(values, bins=12, range=(0.62, 0.80), color="tab:blue", alpha=0.8)
     for limit in (0.6364, 0.7778):
         axis.axvline(limit, color="k", linestyle=":")
+    mean, sigma = np.mean(values), np.std(values, ddof=1)
+    for bound in (mean - 3 * sigma, mean + 3 * sigma):
+        axis.axvline(bound, color="tab:red", linestyle="--")
+    axis.plot([], [], "k:", label="limits")
+    axis.plot([], [], "--", color="tab:red", label="mean +- 3 sigma")
+    axis.legend(loc="upper left")
     axis.set_xlabel("lowpass Q")
     axis.set_ylabel("seeds")
     axis.set_title(f"Lowpass Q over {len(values)} mismatch seeds, tt, extracted core")

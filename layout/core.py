@@ -49,7 +49,7 @@ CAP_SIDE    = 40.78    # 2.5 pF cmim plate
 CAP_OUTLINE = 41.98    # its Metal5 bottom plate
 CAP_PITCH   = 44.0
 LEAD_SIDE   = 11.55    # x to b plate of the integrator, 0.2 pF
-TRIM_SIDE   = 28.9     # Q trim plate on c2 of the gain cell, 1.25 pF
+TRIM_SIDE   = 41.0     # Q trim plate on c2 of the gain cell, 2.5 pF
 
 
 def pitch(nx):
@@ -360,25 +360,30 @@ def integrator(layout):
 # Gain cell
 # ----------------------------------------------------------------------------
 # Nx = 1 block: rows of the damping copy (D) and the lowpass feedback copy
-# (L) at either end, whose collectors both join x1 in the filter, around the
-# follower of x1 onto the highpass line bh (F). Each D row holds 15 units and
-# a dummy, taking turns at the left and right ends. Nx = 4 block: the highpass
-# copy (H). Each block is closed by its own dummy rows, and both plans are
-# symmetric under a half turn about their centres.
+# (L) at either end, whose collectors both join x1 in the filter, and of the
+# transfer copy (T), around the follower of x1 onto the highpass line bh (F).
+# Each D row holds 15 units and a dummy, taking turns at the left and right
+# ends. Nx = 4 block: the highpass copy (H). Each block is closed by its own
+# dummy rows, and both plans are symmetric under a half turn about their
+# centres.
 GAIN_PLAN_SINGLE = """
 ------------------
 -DDDDDDDDDDDDDDD--
 -LLLLLLLLLLLLLLLL-
+-TTTTTTTTTTTTTTTT-
 --DDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDD--
+-TTTTTTTTTTTTTTTT-
 -FFFFFFFFFFFFFFFF-
 -FFFFFFFFFFFFFFFF-
 -FFFFFFFFFFFFFFFF-
 -FFFFFFFFFFFFFFFF-
+-TTTTTTTTTTTTTTTT-
 --DDDDDDDDDDDDDDD-
 -LLLLLLLLLLLLLLLL-
 -DDDDDDDDDDDDDDD--
+-TTTTTTTTTTTTTTTT-
 -LLLLLLLLLLLLLLLL-
 --DDDDDDDDDDDDDDD-
 ------------------
@@ -394,6 +399,7 @@ GAIN_PLAN_QUAD = """
 GAIN_DEVICES = {
     "D": ("d",   "c1", "vss"),
     "L": ("lpx", "c2", "vss"),
+    "T": ("t",   "c1", "vss"),
     "F": ("vcr", "x1", "bh"),
     "H": ("hp",  "bh", "vss"),
 }
@@ -403,7 +409,7 @@ def gain_cell(layout):
     sheet = Sheet(layout, "gain_cell")
     rows = [(plan, 1) for plan in GAIN_PLAN_SINGLE.split()]
     rows += [(plan, 4) for plan in GAIN_PLAN_QUAD.split()]
-    spines = spine_positions(["x1", "d", "lpx", "c1", "c2", "bh", "hp", "vcr", "vss"], 0.0)
+    spines = spine_positions(["x1", "d", "lpx", "t", "c1", "c2", "bh", "hp", "vcr", "vss"], 0.0)
     bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0)
     draw_spines(sheet, spines, 0.0, bottom)
 

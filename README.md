@@ -16,18 +16,22 @@ cascoded PMOS mirror in weak inversion, and the pins carry signal current
 only.
 
 ```
-                 +------------- damping copy, k = 90/64, sunk through a cascode ----------+
-                 |     (test mode: only the net current is steered; a 1/15 positive copy   |
-                 |      of the feedback line takes its place on x1)                        |
-                 v                                                                         |
- iin --->( x1 sum: HP )---> integrator 1 --c1--+--> feedback mirror m1a --+--> x1 (0.92, loss 0.08)
-                 ^   |       (Q1..Q4, 10 pF)    |                          +--> x2 ----> integrator 2 --c2--+
-                 |   |                          |                          +--> ibp (90/64)  (Q1..Q4, 10 pF)|
-                 |   |                          |                          +--> comparator feed             |
-                 |   +--> follower --> bh --> Q1 copy, less the m1a copy --> ihp                            |
-                 |                              +------------------------------------------------------------+
-                 |                                                 feedback mirror m2 --> x2, ilp
-                 +------------------ lowpass copy of c2 (npn, cascoded) <-----------------------------------+
+                 +------------ damping copy of c1, k = 90/64, sunk through a cascode ------------+
+                 |    (test mode: only the net current is steered, and a 1/15 positive copy      |
+                 |     of the feedback line takes its place on x1)                               |
+                 v                                                                               |
+ iin --->( x1 sum: HP )---> integrator 1 --c1--+-------------------------------------------------+
+                 ^   |       (Q1..Q4, 10 pF)    |
+                 |   |                          +--> Q4 --> feedback mirror m1a --+--> x1 (0.937, loss 0.063)
+                 |   |                          |                                 +--> ibp (90/64)
+                 |   |                          |                                 +--> comparator feed
+                 |   |                          +--> transfer copy --> mirror m1t (80u/2u) --> x2
+                 |   |                                                                          |
+                 |   +--> follower --> bh --> Q1 copy, less the m1a copy --> ihp                v
+                 |                                                           integrator 2 --c2--+
+                 |                                                         (Q1..Q4, 10 pF)      |
+                 |                             feedback mirror m2 --> x2, ilp  <-- Q4 <---------+
+                 +------------------ lowpass copy of c2 (npn, cascoded) <-----------------------+
 
  ibias (PTAT) ---> bias bank (5-bit trim) ---> every IB of the filter, vcr, cascode gates
  comp_en ---> comparator with offset null (held by test) ---> comp_out ---> freq_counter (tester)
