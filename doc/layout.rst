@@ -27,7 +27,9 @@ the local loop at x and peaks the highpass response near 7 f0 (design
 note 25). b runs on minimum-width tracks to a short, narrow spine placed
 beside the array, each pair of Q1 rows shares one b track between its
 facing bases, and the Q3 units of the follower rows are strapped on Metal4
-to the c tracks of the rows outside, so no c track runs beside b. In the integrator the four
+to the c tracks of the rows outside, so no c track runs beside b. The
+highpass line bh of the gain cell is drawn light in the same way, because
+its wiring lags the highpass pin at 1 MHz. In the integrator the four
 2.5 pF cmim plates (40.78 um square) sit in a 2 x 2 block left of the
 spines. Their top plates are joined on TopMetal1 and taken to the c spine,
 and their bottom plates are joined on Metal5 and taken to the vss spine. A
@@ -204,7 +206,7 @@ The checks gave the results below.
      - 299 devices and 10 ports match
    * - extracted wiring, capacitance only
      - 573 fF
-     - 790 fF
+     - 772 fF
 
 The extracted netlists of that run give each net the wiring capacitance
 below, to all other nets together. Node x carries 195 fF, of which 107 fF is
@@ -228,13 +230,13 @@ not on x1.
      - 129
    * - gain_cell
      - x1, bh
-     - 85, 149
+     - 85, 128
    * - gain_cell
      - d, lpx, t, hp
-     - 118, 90, 91, 64
+     - 117, 90, 91, 61
    * - gain_cell
      - c1, c2, vcr
-     - 187, 103, 93
+     - 187, 100, 92
 
 Each block has one row of its own, simulated on its extracted netlist with
 ideal bias sources in the testbench. ``benches/core_integrator.sp`` feeds x

@@ -410,8 +410,9 @@ def gain_cell(layout):
     rows = [(plan, 1) for plan in GAIN_PLAN_SINGLE.split()]
     rows += [(plan, 4) for plan in GAIN_PLAN_QUAD.split()]
     spines = spine_positions(["x1", "d", "lpx", "t", "c1", "c2", "bh", "hp", "vcr", "vss"], 0.0)
-    bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0)
-    draw_spines(sheet, spines, 0.0, bottom)
+    # bh runs light, because its wiring lags the highpass pin at 1 MHz
+    bottom = draw_array(sheet, rows, GAIN_DEVICES, spines, 0.0, light={"bh"})
+    draw_spines(sheet, spines, 0.0, bottom, light={"bh"})
 
     # Q trim plate left of the spines
     side = TRIM_SIDE

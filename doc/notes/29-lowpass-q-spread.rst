@@ -89,6 +89,13 @@ did the same through the same line.
 - The Q trim plate on c2 is 2.5 pF (41 um square) in place of 1.25 pF. It
   lowers Q and f0 by the same 4 %.
 
+The four rows of the transfer copy lengthen every spine of the gain cell.
+On the highpass line bh that took the highpass pin at 1 MHz from -0.85 to
+-0.95 dB at slow_cold (function bench, extracted core), 0.05 dB inside its
+limit, so bh is now drawn on minimum tracks with a short spine, as b is in
+the integrator. Its wiring fell from 149 to 128 fF and the pin reads
+-0.81 dB there.
+
 A larger base sink in integrator 1 with a weaker feedback branch would have
 centred Q without lowering f0, but it broke the highpass balance (0.93 dB of
 peaking, schematic, tt), so it was not kept.
