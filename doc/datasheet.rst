@@ -217,27 +217,33 @@ starts the counter within one period. The counter counts its 10 MHz clock
 over the eight periods that follow the first comparator edge after start
 and shifts out the count N. A count outside 602 to 986 rejects the part.
 Otherwise the code is round((N r / 800 - 0.76) / 0.015), with r = 0.978,
-the counted-over-AC ratio of the ``testmode`` bench at tt with the extracted
-core. The trim is taken once at 27 C and nominal supply.
+close to the counted-over-AC ratio of the ``testmode`` bench at tt with the
+extracted core (0.979). The trim is taken once at 27 C and nominal supply.
 
 The comparator takes a copy of the bandpass state. Its null is taken with
 test low, and the DC step that the damping swap makes at x1 when test
 rises moves its decision point by about 0.7 times integrator 2's loss
-times that step: 0.0047 IB on average and -0.017 to +0.026 IB at three
+times that step: 0.0044 IB on average and -0.017 to +0.026 IB at three
 sigma over 30 seeds, against a limit of 0.01 IB (design note 28).
 
 The test mode does not yet reach its yield over mismatch. Over 30 seeds at
-tt on the extracted core, 20 parts grow in test mode and 11 count within
-3 % of their AC centre. The 10 that do not grow have random integrator
-losses as large as the test damping (8 seeds) or a ring that runs into
-class-A limiting before nine periods (2 seeds). Of the parts that grow, 6
-run into limiting within the count and 8 count 3 % to 4 % low, because
-the count follows integrator 2's loss as 0.972 - 0.55 loss2. The net
-damping follows -0.149 + 0.97 loss1 + 1.17 loss2, so its sigma of 0.05
-stands against a nominal -0.065 (design note 18). A smaller ratio spread in
-the type-B loops, about three times the units in every array with
+tt on the extracted core, 22 parts start within 20 periods and 10 count
+within 3 % of their AC centre. Of the 8 that do not start, 3 have random
+integrator losses as large as the test damping (loss1 8.6 to 11.3 %, loss2
++1.3 to +5.1 %), so one decays and two grow by only 1.02 and 1.03 a period, and 5, whose
+integrator 2 gains (loss -4.3 to -9.3 %), ring into class-A limiting before
+any count. Of the parts that count outside 3 %, besides these, 4 grow by
+-0.11 to -0.17 of net damping and run into limiting within the count
+(0.84 to 0.91), and 9 grow cleanly but count 0.940 to 0.970 of their AC
+centre, because the count follows 0.976 - 0.56 loss2. Over the 21 seeds
+that ring without limiting, the net damping follows -0.167 + 1.23 loss1 +
+1.09 loss2, and over the 25 that ring it has a sigma of 0.044 against
+-0.075 on the nominal part (design note 18). A smaller ratio spread in the
+type-B loops, about three times the units in every array with
 follower-driven mirrors, or a test branch whose strength follows the ring
-would change this (design notes 18 and 20).
+would change this (design notes 18 and 20). These figures are read from
+the per-seed listings of the ``ac`` and ``testmode`` benches of the
+clean-clone run named in the README.
 
 7. Characteristics
 ==================
@@ -245,7 +251,7 @@ would change this (design notes 18 and 20).
 The table gives every row of the specification with its limit, its worst
 figure over the corners and where that occurs. The figures are from the
 clean-clone CI run named in the README (``signoff run
-signoff/biquad.toml`` on commit 1dfbd08). The source column says what was simulated:
+signoff/biquad.toml`` on commit fdfcc87). The source column says what was simulated:
 "extracted core" has the integrator and the gain cell extracted from their
 layout and the other blocks as schematic.
 
@@ -261,103 +267,103 @@ layout and the other blocks as schematic.
      - Source
    * - function_typical
      - -1 to 1 dB
-     - -0.4526 dB
+     - -0.4277 dB
      - tt
      - function
      - extracted core
    * - function
      - -1 to 1 dB
-     - -0.8481 to -0.1667 dB
+     - -0.8146 to -0.1477 dB
      - slow_cold
      - function
      - extracted core
    * - bp_center_untrimmed
      - 80 to 120 kHz
-     - 90.246 to 106.81 kHz
+     - 84.466 to 99.994 kHz
      - slow_cold
      - ac
      - extracted core
    * - bp_center_trimmed
      - 97 to 103 kHz
-     - 98.872 to 99.615 kHz
-     - fast_hot
+     - 99.516 to 99.994 kHz
+     - slow_cold
      - trim
      - extracted core
    * - tuning_linearity
      - 0.9 to 1.1
-     - 0.929
+     - 0.950
      - fast_hot
      - tuning
      - extracted core
    * - lp_q
      - 0.636 to 0.778
-     - 0.710 to 0.730
+     - 0.701 to 0.723
      - slow_cold, fast_hot
      - ac
      - extracted core
    * - lp_q_mismatch
      - 0.636 to 0.778
-     - 0.665 to 0.764
+     - 0.678 to 0.739
      - tt, 30 seeds
      - ac
      - extracted core
    * - lp_thd
      - at most 1 %
-     - 0.3777 %
+     - 0.364 %
      - slow_cold
      - thd
      - extracted core
    * - npn_vce
      - at most 1.5 V
-     - 1.3351 V
+     - 1.3352 V
      - slow_cold vdd=2.625
      - vce
      - extracted core
    * - osc_start
      - at most 20 periods
-     - 0.939 periods
+     - 1.004 periods
      - slow_cold
      - testmode
      - extracted core
    * - count_vs_ac
      - 0.97 to 1.03
-     - 0.976 to 0.980
-     - slow_cold, fast_hot
+     - 0.978 to 0.979
+     - fast_hot, tt
      - testmode
      - extracted core
    * - power
      - at most 18 uW
-     - 13.10139 uW
+     - 13.969 uW
      - tt
      - power
      - extracted core
    * - loop_stability
      - at least 45 degrees
-     - 58.65 deg
+     - 58.78 deg
      - slow_cold
      - stability
      - extracted core
    * - startup
      - at most 100 us
-     - 45.642 us
+     - 53.926 us
      - slow_cold
      - startup
      - extracted core
    * - model_agreement
      - 0.98 to 1.02
-     - 0.9831 to 0.9849
+     - 0.9820 to 0.9841
      - fast_hot, slow_cold
      - model
      - model against extracted core
    * - bp_dynamic_range (stretch)
      - at least 50 dB
-     - 34.22 dB, unmet (34.22 to 35.01)
+     - 34.93 dB, unmet (34.93 to 35.42)
      - fast_hot
      - model
      - model noise, extracted core THD
    * - tuning_1khz_hot (stretch)
      - 0.9 to 1.1
-     - 1.110, unmet
+     - 1.084, met (1.079 to 1.084)
      - fast_hot, 70 C
      - tuning
      - extracted core
@@ -412,31 +418,37 @@ The project's own rows follow in the same form.
      - Source
    * - stopband_excess
      - at most 3 dB
-     - 6.80 dB lowpass, unmet (bandpass 2.00 dB)
+     - 6.75 dB lowpass, unmet (bandpass 2.14 dB)
      - slow_cold
      - ac
      - extracted core
    * - hp_peaking
      - at most 0.5 dB
-     - 0.3441 dB
+     - 0.3701 dB
      - slow_cold
      - ac
      - extracted core
    * - twotone_product
      - at most -40 dB
-     - -34.0157 dB, unmet
+     - -34.1141 dB, unmet
      - slow_cold
      - twotone
      - extracted core
+   * - lp_q_3sigma
+     - 0.636 to 0.778, 3 sigma
+     - 0.667 to 0.762 (mean +-3 sigma)
+     - tt, 30 seeds
+     - ac
+     - extracted core
    * - osc_start_mismatch
      - at most 20 periods
-     - 10 of 30 seeds do not start, unmet
+     - 8 of 30 seeds do not start, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
    * - count_vs_ac_mismatch
      - 0.97 to 1.03
-     - 9 of 30 seeds inside, unmet
+     - 10 of 30 seeds inside, unmet
      - tt, 30 seeds
      - testmode
      - extracted core
@@ -460,26 +472,26 @@ The project's own rows follow in the same form.
      - schematic
    * - decision_offset
      - +-0.01 IB, 3 sigma
-     - -0.0168 to 0.0261 IB (mean +-3 sigma), unmet
+     - -0.0169 to 0.0258 IB (mean +-3 sigma), unmet
      - tt, 30 seeds
      - testmode
      - extracted core
    * - headroom_main
      - at least 0.15 V
-     - 0.1232 V, unmet
+     - 0.1229 V, unmet
      - fast_hot
      - headroom
      - extracted core
    * - headroom_cascode
      - at least 0.1 V
-     - 0.0843 V, unmet
+     - 0.0838 V, unmet
      - fast_hot
      - headroom
      - extracted core
    * - startup_final_state
      - at most 0.02 IB
-     - 0.00002 IB
-     - slow_cold
+     - 0.00001 IB
+     - tt, slow_cold, fast_hot
      - startup
      - extracted core
 
@@ -492,55 +504,55 @@ Further figures of the same runs are given below for design use.
      - Value
      - Bench, source
    * - Lowpass Q read by its phase over the Q read at the bandpass centre
-     - 1.066
+     - 1.065
      - ac, extracted core, tt
    * - Lowpass, bandpass and highpass at 10 f0 over the second-order response
-     - +6.6, +1.9, -0.36 dB
+     - +6.6, +2.1, -0.06 dB
      - ac, extracted core, tt
    * - Two-tone product at f0, 0.25 IB tones at 8 f0 and 9 f0, bandpass pin
      - -34.8 dB below one tone
      - twotone, extracted core, tt
    * - Phase margin of the local loops at x, 10 kHz setting
-     - 58.65, 58.84, 59.20 degrees at slow_cold, tt, fast_hot
+     - 58.78, 58.97, 59.33 degrees at slow_cold, tt, fast_hot
      - stability, extracted core
    * - Phase margin of the local loops at x, 100 kHz setting
-     - 58.88, 59.04, 59.34 degrees at slow_cold, tt, fast_hot
+     - 58.95, 59.12, 59.33 degrees at slow_cold, tt, fast_hot
      - stability, extracted core
    * - Phase margin of the local loops at x, 1 MHz setting
-     - 59.92, 60.01, 60.15 degrees at slow_cold, tt, fast_hot
+     - 60.01, 60.12, 60.28 degrees at slow_cold, tt, fast_hot
      - stability, extracted core
    * - Lowpass, bandpass and highpass at 5 f0 and 10 f0, 100 kHz setting, tt
-     - -25.3 and -33.4 dB, -9.8 and -15.4 dB, +0.17 and -0.31 dB
+     - -25.4 and -33.4 dB, -9.6 and -14.9 dB, +0.13 and -0.06 dB
      - ac, extracted core
    * - Excess over the second-order response, lowpass, bandpass, highpass, 10 kHz and 1 MHz settings, tt
-     - 6.5 and 6.9 dB, 1.4 and 0.6 dB, 0.37 and -0.02 dB
+     - 6.5 and 7.0 dB, 1.5 and 0.9 dB, 0.64 and -0.02 dB
      - tuning, extracted core
    * - Two-tone product at f0 at slow_cold, tt and fast_hot
-     - -34.0, -34.8 and -36.1 dB below one tone
+     - -34.1, -34.8 and -36.0 dB below one tone
      - twotone, extracted core
    * - Decision offset in test mode, mean and three sigma over 30 seeds, tt
-     - 0.0047 IB, -0.017 to +0.026 IB
+     - 0.0044 IB, -0.017 to +0.026 IB
      - testmode, extracted core
    * - Trim step of code 31 over code 16 at the 1 MHz setting (1.225 asked)
-     - 1.2176, 1.2143, 1.2129 at slow_cold, tt, fast_hot
+     - 1.2180, 1.2148, 1.2136 at slow_cold, tt, fast_hot
      - tuning, extracted core
    * - Bandpass output noise, 30 to 300 kHz
-     - 0.97 to 1.16 nA rms in the model, 1.02 to 1.21 nA in .noise of the whole filter
+     - 0.94 to 1.13 nA rms in the model, 0.99 to 1.18 nA in .noise of the whole filter
      - model, extracted core
    * - Bandpass THD of the transistors at the model's 1 % level (0.82 IB at the pin), tt
-     - 1.71 %
+     - 1.67 %
      - model (transistor tone), extracted core
    * - Model count over model centre in test mode
-     - 0.999 to 1.000
+     - 0.998 to 1.002
      - model
 
 The test mode's yield over mismatch is given in section 6. The
 dynamic range is about 15 dB below the stretch row because the class-A filter's
 noise falls only with its capacitance (design note 21). The lowpass stands
 above the second-order response near 10 f0 (design note 23). The highpass
-pin at 1 MHz, 11 f0 at slow_cold, is set by the pole of its follower line
-near 27 f0, so the function row keeps 0.11 dB to its limit there (design
-note 25).
+pin at 1 MHz, 11.8 f0 at slow_cold, is set by the pole of its follower
+line bh, so the function row keeps 0.19 dB to its limit there (design
+notes 25 and 29).
 
 8. Model
 ========
@@ -549,7 +561,7 @@ note 25).
 with class-A clipping, the excess phase of each integrator and path, lags
 that move with the current they carry, noise and the test mode. Its
 parameters come from open-loop runs of the cells at the same corner, and it
-places the bandpass centre 1.5 to 1.7 % below that of the transistors at the
+places the bandpass centre 1.6 to 1.8 % below that of the transistors at the
 100 kHz setting (model_agreement in the run named above).
 ``doc/model.rst`` describes it.
 
@@ -566,12 +578,11 @@ extraction). Their floorplan and extracted figures are in
 10. Plots
 =========
 
-The plots were made by ``doc/plots.py`` (``make plots``) from the runs of
-the clean-clone CI run of commit 0f9bb86, with the integrator and the gain
-cell extracted, and were not renewed from the run of commit 1dfbd08,
-because ``doc/plots.py`` still reads the log of the former ac deck that
-benches/ac.py replaced. The response plot shows each pin beside the second-order
-response of its own f0 and Q.
+The plots were made by ``doc/plots.py`` (``make plots``) from the
+clean-clone CI run of commit fdfcc87, with the integrator and the gain cell
+extracted. The response plot shows each pin beside the second-order
+response of its own f0 and Q, and the lowpass Q histogram marks the mean
+and three sigma of the 30 seeds.
 
 .. image:: plots/tuning.png
 .. image:: plots/response_tt.png

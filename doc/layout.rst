@@ -188,7 +188,8 @@ row.
 
 The figures of this section are from the extracted layout, made by
 ``signoff run signoff/core.toml`` on the tree of this landing, unless another
-run is named. That run signed both cells off (SIGNOFF PASS) in 55 s.
+run is named. That run signed both cells off (SIGNOFF PASS), and its stages
+took 39 s in the clean-clone CI run of commit fdfcc87.
 
 The checks gave the results below.
 

@@ -128,4 +128,12 @@ which 4 % is the plate and the rest the load of the transfer copy on c1.
 Over the same 60 seeds of the testmode bench (schematic, tt) 51 parts grow
 against 49 before, 29 count within 3 % against 31, and the decision offset
 reads -0.0149 to +0.0217 IB at three sigma against -0.0159 to +0.0238 IB.
-The figures of the sign-off run are in the README.
+In the clean-clone CI run of commit fdfcc87 (extracted core, 30 fixed
+seeds at tt) lp_q_3sigma reads 0.667 to 0.762 and lp_q_mismatch 0.678 to
+0.739, and lp_q reads 0.701 to 0.723 over the corners. Against the run of
+commit 1dfbd08, before the change, the listed misses read: 8 of 30 seeds
+that do not start (10 before), 10 of 30 that count within 3 % (9), a
+decision offset of -0.0169 to +0.0258 IB (-0.0168 to +0.0261), a stopband
+excess of 6.75 dB (6.80), a two-tone product of -34.11 dB (-34.02), and
+headroom of 0.1229 V and 0.0838 V (0.1232 V and 0.0843 V), so none is a
+tenth worse.

@@ -40,7 +40,7 @@ only.
 ## 2 Results
 
 The table below comes from the clean-clone run of `bash .ci/run` on commit
-1dfbd08 (section 5), whose `signoff run signoff/biquad.toml` took the worst
+fdfcc87 (section 5), whose `signoff run signoff/biquad.toml` took the worst
 figure over the corners tt, slow_cold (ss, 2.375 V, 0 C) and fast_hot (ff,
 2.625 V, 70 C). The integrator and the gain cell are simulated from their
 extracted layout and the other blocks from the schematic; the column View
@@ -51,23 +51,23 @@ signoff/core.toml` signs the drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | -1 to 1 | -0.4526 | dB | tt | function | extracted core | met |
-| function | -1 to 1 | -0.8481 to -0.1667 | dB | slow_cold | function | extracted core | met |
-| bp_center_untrimmed | 80 to 120 | 90.246 to 106.81 | kHz | slow_cold | ac | extracted core | met |
-| bp_center_trimmed | 97 to 103 | 98.872 to 99.615 | kHz | fast_hot | trim | extracted core | met |
-| tuning_linearity | 0.9 to 1.1 | 0.9289 | | fast_hot | tuning | extracted core | met |
-| lp_q | 0.6364 to 0.7778 | 0.7101 to 0.7300 | | slow_cold, fast_hot | ac | extracted core | met |
-| lp_q_mismatch | 0.6364 to 0.7778 | 0.665 to 0.764 | | tt, 30 seeds | ac | extracted core | met |
-| lp_thd | at most 1 | 0.3777 | % | slow_cold | thd | extracted core | met |
-| npn_vce | at most 1.5 | 1.3351 | V | slow_cold vdd=2.625 | vce | extracted core | met |
-| osc_start | at most 20 | 0.939 | periods | slow_cold | testmode | extracted core | met |
-| count_vs_ac | 0.97 to 1.03 | 0.9762 to 0.9798 | | slow_cold, fast_hot | testmode | extracted core | met |
-| power | at most 18 | 13.10139 | uW | tt | power | extracted core | met |
-| loop_stability | at least 45 | 58.65 | deg | slow_cold | stability | extracted core | met |
-| startup | at most 100 | 45.642 | us | slow_cold | startup | extracted core | met |
-| model_agreement | 0.98 to 1.02 | 0.9831 to 0.9849 | | fast_hot, slow_cold | model | model against extracted core | met |
-| bp_dynamic_range | at least 50 | 33.954 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
-| tuning_1khz_hot | 0.9 to 1.1 | 1.110 | | fast_hot, 70 C | tuning | extracted core | missed (stretch) |
+| function_typical | -1 to 1 | -0.4277 | dB | tt | function | extracted core | met |
+| function | -1 to 1 | -0.8146 to -0.1477 | dB | slow_cold | function | extracted core | met |
+| bp_center_untrimmed | 80 to 120 | 84.466 to 99.994 | kHz | slow_cold | ac | extracted core | met |
+| bp_center_trimmed | 97 to 103 | 99.516 to 99.994 | kHz | slow_cold | trim | extracted core | met |
+| tuning_linearity | 0.9 to 1.1 | 0.9498 | | fast_hot | tuning | extracted core | met |
+| lp_q | 0.6364 to 0.7778 | 0.7009 to 0.7231 | | slow_cold, fast_hot | ac | extracted core | met |
+| lp_q_mismatch | 0.6364 to 0.7778 | 0.678 to 0.739 | | tt, 30 seeds | ac | extracted core | met |
+| lp_thd | at most 1 | 0.364 | % | slow_cold | thd | extracted core | met |
+| npn_vce | at most 1.5 | 1.3352 | V | slow_cold vdd=2.625 | vce | extracted core | met |
+| osc_start | at most 20 | 1.004 | periods | slow_cold | testmode | extracted core | met |
+| count_vs_ac | 0.97 to 1.03 | 0.9781 to 0.9791 | | fast_hot, tt | testmode | extracted core | met |
+| power | at most 18 | 13.969 | uW | tt | power | extracted core | met |
+| loop_stability | at least 45 | 58.78 | deg | slow_cold | stability | extracted core | met |
+| startup | at most 100 | 53.926 | us | slow_cold | startup | extracted core | met |
+| model_agreement | 0.98 to 1.02 | 0.9820 to 0.9841 | | fast_hot, slow_cold | model | model against extracted core | met |
+| bp_dynamic_range | at least 50 | 34.927 | dB | fast_hot | model | model noise, extracted-core THD | missed (stretch) |
+| tuning_1khz_hot | 0.9 to 1.1 | 1.084 | | fast_hot, 70 C | tuning | extracted core | met (stretch) |
 | counter_bench | at most 0 | 0 | | tt | counter_tb | RTL | met |
 | counter_bench_checks | at least 16 | 243 | | tt | counter_tb | RTL | met |
 | counter_reset | at most 0 | 0 | | tt | counter_tb | RTL | met |
@@ -79,17 +79,18 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 
 | Row | Limit | Worst | Unit | Where | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| stopband_excess | at most 3 | 6.8005 (lowpass) | dB | slow_cold | ac | extracted core | missed |
-| hp_peaking | at most 0.5 | 0.3441 | dB | slow_cold | ac | extracted core | met |
-| twotone_product | at most -40 | -34.0157 | dB | slow_cold | twotone | extracted core | missed |
-| osc_start_mismatch | at most 20 | 10 of 30 seeds do not start | periods | tt, 30 seeds | testmode | extracted core | missed |
-| count_vs_ac_mismatch | 0.97 to 1.03 | 9 of 30 seeds inside | | tt | testmode | extracted core | missed |
+| stopband_excess | at most 3 | 6.7523 (lowpass) | dB | slow_cold | ac | extracted core | missed |
+| hp_peaking | at most 0.5 | 0.3701 | dB | slow_cold | ac | extracted core | met |
+| twotone_product | at most -40 | -34.1141 | dB | slow_cold | twotone | extracted core | missed |
+| lp_q_3sigma | 0.6364 to 0.7778 | 0.667 to 0.762 (mean +-3 sigma) | | tt, 30 seeds | ac | extracted core | met |
+| osc_start_mismatch | at most 20 | 8 of 30 seeds do not start | periods | tt, 30 seeds | testmode | extracted core | missed |
+| count_vs_ac_mismatch | 0.97 to 1.03 | 10 of 30 seeds inside | | tt | testmode | extracted core | missed |
 | comparator_offset | -0.01 to 0.01 | -0.0090 to 0.0084 (mean +-3 sigma) | IB | tt, 30 seeds | comparator | schematic | met |
 | comparator_hysteresis | at most 0.02 | 0.0047768 | IB | slow_cold | comparator | schematic | met |
 | comparator_delay | at most 0.2 | 0.1893 | us | slow_cold | comparator | schematic | met |
-| decision_offset | -0.01 to 0.01 | -0.0168 to 0.0261 (mean +-3 sigma) | IB | tt, 30 seeds | testmode | extracted core | missed |
-| headroom_main | at least 0.15 | 0.1232 | V | fast_hot | headroom | extracted core | missed |
-| headroom_cascode | at least 0.1 | 0.0843 | V | fast_hot | headroom | extracted core | missed |
+| decision_offset | -0.01 to 0.01 | -0.0169 to 0.0258 (mean +-3 sigma) | IB | tt, 30 seeds | testmode | extracted core | missed |
+| headroom_main | at least 0.15 | 0.1229 | V | fast_hot | headroom | extracted core | missed |
+| headroom_cascode | at least 0.1 | 0.0838 | V | fast_hot | headroom | extracted core | missed |
 | startup_final_state | at most 0.02 | 2 | IB | slow_cold | startup | extracted core | met |
 
 The highpass peaking is met since the integrator's base line b was redrawn
@@ -101,15 +102,19 @@ left on it (`doc/notes/23-base-lines.rst`). A faster b1 reached -46 dB
 on the schematic but took the lead that the test mode and the counted
 centre need (`doc/notes/24-test-mode-after-base-lines.rst`). With the
 highpass peaking gone, the highpass pin at 1 MHz leaves the function row
-0.11 dB inside its limit at slow_cold. Both test-mode mismatch rows miss
-because the random loss of the two integrators is as large as the
-test-mode damping, which sits near -0.065 at tt. Over 30 seeds 20 parts
-grow and 11 count within 3 % of their AC centre, and every seed that misses
-is sorted by cause in `doc/notes/18-test-damping-spread.rst` (net damping,
-class-A limiting, integrator 2's loss; see also
+0.19 dB inside its limit at slow_cold. The transfer into integrator 2 has
+its own Q4 copy and mirror line, so the lowpass Q over mismatch reads
+0.667 to 0.762 at mean +- 3 sigma (`doc/notes/29-lowpass-q-spread.rst`).
+Both test-mode mismatch rows miss because the random loss of the two
+integrators is as large as the test-mode damping, which reads -0.075 on
+the nominal part at tt and -0.068 on average over the 30 seeds. Of the 30
+seeds 22 start within 20 periods and 10 count within 3 % of their AC
+centre; section 6 of `doc/datasheet.rst` sorts the others by cause (net
+damping, class-A limiting, integrator 2's loss; see also
+`doc/notes/18-test-damping-spread.rst` and
 `doc/notes/20-count-against-ac-over-mismatch.rst`). The comparator now
 takes the bandpass state, which cut the move of its decision point when
-test rises from 0.127 IB to 0.0072 IB at one sigma, still 0.026 IB at three
+test rises from 0.127 IB to 0.0071 IB at one sigma, still 0.026 IB at three
 sigma against 0.01 IB (`doc/notes/28-decision-point.rst`). The replica
 cascode bias keeps every in-loop PMOS saturated at every setting, trim code
 and corner, but at fast_hot at the 16.2 nA setting the main device has
@@ -119,13 +124,13 @@ stays below its stretch row, because the noise of a class-A log-domain
 filter falls only with its capacitance (`doc/notes/21-dynamic-range.rst`).
 
 Each planted fault below is a patch that `signoff run` applies to a copy of
-the project, and each must make its row fail. All four were caught at every
-corner where their row runs, in the clean-clone CI run of section 5.
+the project, and each must make its row fail. All four were caught in the
+clean-clone CI run of section 5.
 
 | Patch in `tests/faults/` | Configuration | Caught by |
 |---|---|---|
 | counter_glitch_filter | biquad | counter_bench, 4 failures (RTL) |
-| test_branch_open | biquad | osc_start, no start at tt, slow_cold and fast_hot |
+| test_branch_open | biquad | osc_start, no start at tt and slow_cold; at fast_hot the loop without its test branch still grows by 1.07 a period and starts in 0.49 periods |
 | integrator_unit_mistyped | core | LVS of the integrator, 63 Q1 against 65 Q4 units |
 | damping_units_dropped | core | gain_k, 1.271 to 1.273 at the three corners against 1.405 to 1.421 |
 
@@ -152,7 +157,7 @@ that kind:
 | `make f5` | runs the trim at tt with the untrimmed centre placed at 82 and 120 kHz (`doc/f5-trim.rst`) |
 | `make model_tb` | runs the self-checking testbench of the real-number model in Icarus |
 | `make model_records` | runs the model bench at tt from the 10 kHz to the 1 MHz setting, outside CI (`doc/model.rst`) |
-| `make plots` | renews the datasheet plots in `doc/plots` from the last `signoff run signoff/biquad.toml` |
+| `make plots` | renews the datasheet plots in `doc/plots` from the last `signoff run signoff/biquad.toml`; needs matplotlib (`python3 -m pip install matplotlib`) |
 
 ## 4 Files
 
@@ -173,16 +178,18 @@ that kind:
 
 ## 5 Run time
 
-`bash .ci/run` in a fresh clone of commit 1dfbd08 with an empty HOME took
-34.4 minutes of wall time on 8 cores and ended with exit code 0. pytest
-took 39 s (228 passed), `signoff/core.toml` ended SIGNOFF PASS with both
+`bash .ci/run` in a fresh clone of commit fdfcc87 with an empty HOME took
+34.5 minutes of wall time on 8 cores and ended with exit code 0. pytest
+took 45 s (228 passed), `signoff/core.toml` ended SIGNOFF PASS with both
 faults caught, and `signoff/biquad.toml` ended SIGNOFF OPEN: the spec stage
-took 27.2 minutes, every locked row was met at every corner, the seven rows
+took 27.9 minutes, every locked row was met at every corner, the seven rows
 that miss are on the pending list, and the faults stage caught both planted
-faults in 376 s. The run misses the 25-minute aim. Half of the spec stage is
-the testmode bench, whose 30 mismatch seeds each run an AC deck and a
-124 us transient of the whole filter on one thread. The test-mode sequence
-was moved 4 us earlier, the transient saves only two vectors and takes a
-100 ns step limit, and the op and AC decks went back to the default solver
-after KLU lost the operating point at fast_hot. A truncation tolerance of 7
-stalled in half of the seeds and was not kept.
+faults in 328 s. The run misses the specification's aim of 30 minutes. The
+longest chain of the spec stage is the testmode bench at tt, whose two
+124 us transients of the whole filter (fast and slow edge of test) took
+16.5 minutes on one thread, while the 30 mismatch seeds, which run only
+the fast edge, took about 2 minutes each on the other cores. The
+transient saves only two vectors and takes a 100 ns step limit, and the op
+and AC decks use the default solver, because KLU lost the operating point
+at fast_hot. A truncation tolerance of 7 stalled in half of the seeds and
+was not kept.
