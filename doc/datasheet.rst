@@ -52,12 +52,14 @@ in the vdd domain.
    * - ilp, ibp
      - output
      - 0.8 V to vdd - 0.8 V
-     - lowpass and bandpass currents, no DC, cascoded; each sources the
-       filtered signal
+     - lowpass and bandpass currents, cascoded; each sources the filtered
+       signal, with a DC offset that mismatch sets and the trim does not
+       remove
    * - ihp
      - output
      - 0.8 V to vdd - 0.8 V
-     - highpass current, no DC, cascoded; sinks the filtered signal
+     - highpass current, cascoded; sinks the filtered signal, with a DC
+       offset that mismatch sets and the trim does not remove
    * - trim4..trim0
      - input
      - vdd logic
@@ -249,7 +251,11 @@ clean-clone run named in the README.
 ==================
 
 The table gives every row of the specification with its limit, its worst
-figure over the corners and where that occurs. The figures are from the
+figure over the corners and where that occurs. lp_q is the lowpass gain at
+its -90 degree phase point over its DC gain; a pole pair fitted to the
+response, or the gain at the bandpass centre, reads a lower Q (the phase
+reading is 1.065 times the reading at the bandpass centre in the further
+figures below). The figures are from the
 clean-clone CI run named in the README (``signoff run
 signoff/biquad.toml`` on commit fdfcc87). The source column says what was simulated:
 "extracted core" has the integrator and the gain cell extracted from their

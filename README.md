@@ -12,8 +12,7 @@ measures it.
 
 The two type-B integrators form a loop whose damping is an npn copy of the
 first integrator's capacitor node. Every positive copy comes from a
-cascoded PMOS mirror in weak inversion, and the pins carry signal current
-only.
+cascoded PMOS mirror in weak inversion.
 
 ```
                  +------------ damping copy of c1, k = 90/64, sunk through a cascode ------------+
@@ -91,7 +90,7 @@ The project adds rows of its own in `signoff/biquad.toml`, listed below.
 | decision_offset | -0.01 to 0.01 | -0.0169 to 0.0258 (mean +-3 sigma) | IB | tt, 30 seeds | testmode | extracted core | missed |
 | headroom_main | at least 0.15 | 0.1229 | V | fast_hot | headroom | extracted core | missed |
 | headroom_cascode | at least 0.1 | 0.0838 | V | fast_hot | headroom | extracted core | missed |
-| startup_final_state | at most 0.02 | 2 | IB | slow_cold | startup | extracted core | met |
+| startup_final_state | at most 0.02 | 0.00001 | IB | tt, slow_cold, fast_hot | startup | extracted core | met |
 
 The highpass peaking is met since the integrator's base line b was redrawn
 with 105 fF of wiring in place of 154 fF (`doc/notes/25-base-line-wiring.rst`).
