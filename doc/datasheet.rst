@@ -231,13 +231,14 @@ sigma over 30 seeds, against a limit of 0.01 IB (design note 28).
 The test mode does not yet reach its yield over mismatch. Over 30 seeds at
 tt on the extracted core, 22 parts start within 20 periods and 10 count
 within 3 % of their AC centre. Of the 8 that do not start, 3 have random
-integrator losses as large as the test damping (loss1 8.6 to 11.3 %, loss2
-+1.3 to +5.1 %), so one decays and two grow by only 1.02 and 1.03 a period, and 5, whose
-integrator 2 gains (loss -4.3 to -9.3 %), ring into class-A limiting before
-any count. Of the parts that count outside 3 %, besides these, 4 grow by
--0.11 to -0.17 of net damping and run into limiting within the count
-(0.84 to 0.91), and 9 grow cleanly but count 0.940 to 0.970 of their AC
-centre, because the count follows 0.976 - 0.56 loss2. Over the 21 seeds
+integrator losses as large as the test damping (loss1 8.6 to 11.3 % and
+loss2 1.3 to 5.1 %), so one decays and two grow by only 1.02 and 1.03 a
+period, and 5, whose integrator 2 gains (loss2 -4.3 to -9.3 %), ring into
+class-A limiting before any count. Of the parts that count outside 3 %,
+besides these, 4 grow with a net damping of -0.11 to -0.17 and run into
+limiting within the count (0.84 to 0.91), and 9 grow cleanly but count
+0.940 to 0.970 of their AC centre, because the count follows 0.976 - 0.56
+loss2. Over the 21 seeds
 that ring without limiting, the net damping follows -0.167 + 1.23 loss1 +
 1.09 loss2, and over the 25 that ring it has a sigma of 0.044 against
 -0.075 on the nominal part (design note 18). A smaller ratio spread in the

@@ -191,4 +191,7 @@ the fast edge, took about 2 minutes each on the other cores. The
 transient saves only two vectors and takes a 100 ns step limit, and the op
 and AC decks use the default solver, because KLU lost the operating point
 at fast_hot. A truncation tolerance of 7 stalled in half of the seeds and
-was not kept.
+was not kept. The same command in a fresh clone of commit 7da50bc, which
+changed only documents, gave the same figures and ended with exit code 0
+in 41.9 minutes, its spec stage taking 33.4 minutes: the wall time moves
+with the load on the machine.
